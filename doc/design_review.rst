@@ -1,0 +1,111 @@
+Design review of the read plan
+==============================
+
+The plan was broken against concrete cases before any circuit was drawn, and a second pass on the
+read sequence and the trim followed. Each case that held is below with its fix and what covers it.
+A case marked pending is covered by a part that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read is under way, ``pd`` rises and ``clk`` stops. With ``pd`` reaching the core only
+       through the synchroniser the core keeps about 110 uA, and a short ``pd`` pulse is lost.
+     - serious
+     - ``apd`` rises and every select and ``strobe`` drop without the clock when ``pd`` rises or
+       ``rst_n`` falls. Only the release is synchronised, and reset leaves the core powered down.
+     - ``powerdown`` deck (read started, ``pd`` raised, clock stopped); stopped-clock case of the
+       directed sequencer bench
+   * - R2
+     - At ss, 1.62 V and -40 C a standard-threshold composite diode leaves ``iref`` about 0.25 V,
+       and the chip's bias sink leaves saturation.
+     - serious
+     - Both devices of every mirror unit are pfet_01v8_lvt, and the rail devices stay under 30 um
+       in total to hold leakage.
+     - ``iref_headroom`` row (``mirror.iref_v``, at least 0.4 V at every corner);
+       ``powerdown_current`` row
+   * - R3
+     - ``com`` and ``sense`` carry unequal capacitance, so the strobe kick leaves up to 9% of the
+       threshold as a difference, of which only the 27 C part trims out.
+     - serious
+     - Equal kit series resistors and local MIM capacitors at both comparator inputs absorb the
+       kick, and ``sense`` also carries dummy channels that match ``com``.
+     - ``trim`` bench, every decision through the real strobe at all three corners
+   * - R4
+     - A mirror at a fraction of its current at the first strobe still reads 1.5 and 6 kOhm, and a
+       core left on after ``done`` fails no row.
+     - serious
+     - Twelve-cycle wake. The read deck prints the reference leg voltage at bit 0's strobe against
+       bit 15's, and the supply current after ``done``.
+     - ``wake_current`` and ``current_after_done`` rows, every corner
+   * - R5
+     - Trim needed a 2.94 kOhm resistor in place of fuse 0, which a real part does not have.
+     - serious
+     - A seventeenth mux channel to the ``cal`` pin, read in every bit slot when ``margin`` is 11.
+     - ``trim`` bench (calibration through ``cal``); calibration case of the directed sequencer
+       bench
+   * - R6
+     - At res low the seven steps above the nominal code could not reach a sample with a 3-sigma
+       low threshold, and the search saturated.
+     - serious
+     - Nominal code 0111 with a 135 Ohm step (-31.5% to +36%). A search that ends at 0000 or 1111
+       without bracketing the resistor is a failed run.
+     - ``trim`` bench over 40 samples at each corner; bracketing cases in the search tests
+   * - R7
+     - The threshold budget used nominal terms for temperature, trim step and mismatch.
+     - minor
+     - The budget is worked per corner in each corner's own ohms.
+     - ``trim`` bench figures per corner
+   * - R8
+     - ``done`` after a cut-short read was undefined.
+     - minor
+     - Superseded by S1: ``done`` clears when ``pd`` rises and rises only when a read completes.
+     - directed sequencer bench
+   * - R9
+     - ``reset`` between trim decisions reparses the deck, and a fault on the trim row reruns 120
+       runs.
+     - minor
+     - The trim bench keeps one ngspice session a run and changes values with ``alter``. Planted
+       faults go to the short benches.
+     - CI run time in the closing note
+   * - R10
+     - The comparator polarity was not stated.
+     - minor
+     - ``inp`` is ``com``, ``inn`` is ``sense``, and ``cmp`` is 1 when ``com`` was above ``sense``.
+     - ``read_word_typical`` and ``read_word`` (the pattern holds both values)
+   * - S1
+     - After a completed read the chip raises and releases ``pd`` and polls ``done`` at once. The
+       old ``done`` is still high for the synchroniser's cycles, so the old word passes as the new.
+     - serious
+     - A ``pd`` rise sets a read request at once, which clears ``done`` and holds it clear until a
+       read that started after it completes. ``word`` is left unchanged.
+     - directed sequencer bench (second read polled from the cycle after release)
+   * - S2
+     - ``pd`` rises in the setup window of the word transfer and only some bits of ``word`` load;
+       or a 50 ns ``pd`` pulse mid-read is missed by a plain synchroniser.
+     - serious
+     - The request is captured asynchronously and reaches the state machine only through two
+       flops. The word and ``done`` are committed three cycles after the last capture, from
+       synchronised state only, and only if no request came.
+     - directed sequencer bench (mid-read pulse between edges, pulse in the commit wait)
+   * - S3
+     - The ``cal`` pin carries pad and tester capacitance (about 20 pF), so the kick drains there
+       in a fraction of a nanosecond while a fuse channel holds it, and the trim takes out a kick
+       difference that fuse reads do not have.
+     - serious
+     - Equal series resistors and local capacitors at both comparator inputs (R3). The trim bench
+       loads ``cal`` with 20 pF during calibration.
+     - ``trim`` bench at all three corners
+   * - S4
+     - It was undefined whether releasing reset with ``pd`` low starts a read. A chip waiting for
+       its trims could hang.
+     - serious
+     - Reset sets the read request, so releasing reset with ``pd`` low starts a read. A mid-read
+       reset clears ``word`` and ``done``.
+     - directed sequencer bench (mid-read reset, released with ``pd`` low)

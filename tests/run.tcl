@@ -1,0 +1,57 @@
+#!/usr/bin/env tclsh
+# Runs every tests/test_*.tcl and ends with the count of passed and failed cases
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set passed 0
+set failed 0
+set misses {}
+
+# known misses: cases that fail today and stay listed until the product is mended
+set known_misses {}
+
+proc check {name script} {
+  global passed failed misses known_misses
+  if {[catch {uplevel 1 $script} message]} {
+    if {$name in $known_misses} {
+      puts "MISS $name: $message"
+      lappend misses $name
+    } else {
+      puts "FAIL $name: $message"
+      incr failed
+    }
+  } else {
+    puts "ok   $name"
+    incr passed
+  }
+}
+
+proc expect_equal {got want} {
+  if {$got != $want} {
+    error "got $got, want $want"
+  }
+}
+
+proc expect_near {got want tolerance} {
+  if {abs($got - $want) > $tolerance} {
+    error "got $got, want $want within $tolerance"
+  }
+}
+
+proc expect_error {script pattern} {
+  if {![catch {uplevel 1 $script} message]} {
+    error "no error, want one matching '$pattern'"
+  }
+  if {![string match $pattern $message]} {
+    error "error '$message' does not match '$pattern'"
+  }
+}
+
+foreach file [lsort [glob -directory [file join $root tests] test_*.tcl]] {
+  source $file
+}
+
+if {[llength $misses]} {
+  puts "listed misses: [join $misses {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
