@@ -41,23 +41,8 @@ Vref out_ref 0 0.3
 
 .control
 set num_threads=1
-
-op
-
-* index 30 of each sweep is the 0.3 V point
-dc vfuse 0 0.6 0.01
-let fuse_error = vecmax(abs(i(vfuse)/i(vfuse)[30]-1))*100
-
-dc vref 0 0.6 0.01
-let ref_error = vecmax(abs(i(vref)/i(vref)[30]-1))*100
-
-let errors = vector(2)
-let errors[0] = dc1.fuse_error
-let errors[1] = dc2.ref_error
-let current_error_pct = vecmax(errors)
-let iref_v = op1.v(iref)
-print current_error_pct
-print iref_v
 .endc
+
+.include benches/lib/mirror_measure.spi
 
 .end

@@ -34,12 +34,10 @@ Vtrim0 trim0_src 0 {vccd}
 
 .control
 set num_threads=1
-save vdda#branch apd strobe
+save vdda#branch
 tran 1n 8u
-meas tran idda_pd avg vdda#branch from=6u to=8u
-meas tran apd_level find v(apd) at=8u
-let idda_ua = -idda_pd*1e6
-print idda_ua apd_level
 .endc
+
+.include benches/lib/powerdown_measure.spi
 
 .end

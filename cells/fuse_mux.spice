@@ -1,7 +1,7 @@
 * fuse_mux: seventeen transmission gates onto com
 
-* One channel. The replica gates in ref_leg are a copy of this subcircuit,
-* so a size changed here must be changed in ref_leg_gate too.
+* One channel. ref_leg repeats it as ref_leg_gate for its replica, margin and
+* dummy gates, so change the two together.
 .subckt fuse_mux_gate vdda vss sel com pin
 
 * inverter for the PMOS gate
@@ -10,11 +10,11 @@ XINVN selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XINVP selb sel vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * switch
-* 2 x 8 um fingers sharing the com drain: 214 Ohm at 0.6 V at ss, 1.62 V, -40 C
+* 2 x 10 um fingers share the com drain, 171 Ohm worst at ss, 1.62 V, -40 C
 XN1 com sel pin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.29 ps=20.58
 XN2 com sel pin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.29 ps=20.58
-* kept small because below 0.6 V its back-biased channel barely conducts, it only
-* holds com when an open pin pulls it above 0.8 V
+* The PMOS hardly conducts over the 0 to 0.6 V signal range, so it is kept
+* small to spare com capacitance.
 XP1 com selb pin vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends fuse_mux_gate
 

@@ -25,7 +25,8 @@ Xcomparator vdda vss com sense strobe cmp strongarm
 * estimated wire loads
 * com runs past all seventeen mux channels to the mirror and comparator
 Cwire_com com vss 60f
-Cwire_sense sense vss 30f
+* sense is routed beside com to the comparator
+Cwire_sense sense vss 60f
 Cwire_top top vss 20f
 Cwire_cal cal vss 15f
 Cwire_fuse0 fuse0 vss 15f

@@ -18,12 +18,14 @@ XP1 com selb pin vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 + trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_sel5 trim_sel6 trim_sel7
 + trim_sel8 trim_sel9 trim_sel10 trim_sel11 trim_sel12 trim_sel13 trim_sel14 trim_sel15 sense
 
-* The string is 52 identical units of 136.4 Ohm (1500 Ohm / 11) at 325 Ohm/sq.
-* Head and body together set the unit, so the taps are whole unit counts
-* above trim7: 11 for low (1.5 kOhm), 22 for normal, 44 for top (6 kOhm).
-* One unit is the trim step, 4.55% of 3 kOhm instead of 4.5%, which keeps
-* every tap exact at code 7. The 5.73 um width keeps the 3 kOhm tap within
-* 0.26% (1 sigma) of its value, mostly from the heads.
+* 52 identical units of 136.4 Ohm (1500/11 Ohm at 325 Ohm/sq, heads included).
+* Every tap is a whole number of units above trim7: 11 for low, 22 for normal
+* and 44 for top. The trim step is one unit, 4.55% of 3 kOhm rather than 4.5%,
+* so that all three taps are exact at code 7. At 5.73 um wide the 3 kOhm tap
+* has 0.27% mismatch (1 sigma), mostly from the heads. The heads are 43% of a
+* unit and have no temperature coefficient in the kit model, so from 27 C the
+* string moves -1.6% at -40 C and +1.9% at 85 C, against -2.85% and +3.35%
+* for the body alone.
 
 * top to normal tap, 22 units
 XR1 top h1 vss sky130_fd_pr__res_high_po_5p73 l=1.125
@@ -129,6 +131,7 @@ Xdummy10 vdda vss vss sense vss ref_leg_gate
 Xdummy11 vdda vss vss sense vss ref_leg_gate
 Xdummy12 vdda vss vss sense vss ref_leg_gate
 Xdummy13 vdda vss vss sense vss ref_leg_gate
-* stands in for the 0.2 pF fuse pin behind the selected mux channel, bottom plate on vss
+* 0.11 pF. With the string's own capacitance it matches the 0.2 pF fuse pin behind
+* the selected mux channel at typical. Bottom plate on vss.
 XCPIN sense vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 .ends ref_leg
