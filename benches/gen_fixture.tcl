@@ -10,6 +10,28 @@ proc line {args} {
   puts $out [join $args]
 }
 
+proc core_instance {} {
+  global sel_nodes trim_nodes margin_nodes fuse_nodes
+  line "Xcore vdda 0 iref apd strobe"
+  line "+ [join $sel_nodes]"
+  line "+ [join $trim_nodes]"
+  line "+ [join $margin_nodes]"
+  line "+ [join $fuse_nodes]"
+  line "+ cal cmp noofuse_core"
+}
+
+proc supplies_and_bias {} {
+  line "* supplies"
+  line "Vdda vdda 0 {vdd}"
+  line "Vccd vccd 0 {vccd}"
+  line "Vbias bias_supply 0 {vdd}"
+  line ""
+  line "* chip bias generator: ideal 10 uA into an nfet diode, copied onto iref"
+  line "Ibias bias_supply bias_gate 10u"
+  line "Xbias_diode bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+  line "Xbias_sink iref bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+}
+
 set core_inputs [list apd strobe]
 set sel_nodes {}
 for {set i 0} {$i <= 16} {incr i} {lappend sel_nodes sel$i}
@@ -25,15 +47,7 @@ line "* noofuse read fixture, written by benches/gen_fixture.tcl: do not edit"
 line "* Decks supply the pin sources (clk_src rst_n_src pd_src margin1_src margin0_src"
 line "* trim3_src .. trim0_src) and the fuse resistors, then include this file."
 line ""
-line "* supplies"
-line "Vdda vdda 0 {vdd}"
-line "Vccd vccd 0 {vccd}"
-line "Vbias bias_supply 0 {vdd}"
-line ""
-line "* chip bias generator: ideal 10 uA into an nfet diode, copied onto iref"
-line "Ibias bias_supply bias_gate 10u"
-line "Xbias_diode bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-line "Xbias_sink iref bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+supplies_and_bias
 line ""
 line "* logic inputs through 1 kOhm sources into kit buffers"
 set pins [list clk rst_n pd margin1 margin0 trim3 trim2 trim1 trim0]
@@ -70,12 +84,7 @@ line "Aword \[[join $word_digital]\] \[[join [lmap n [concat $word_nodes done] {
 line ""
 line "* core"
 line ".include cells/noofuse_core.spice"
-line "Xcore vdda 0 iref apd strobe"
-line "+ [join $sel_nodes]"
-line "+ [join $trim_nodes]"
-line "+ [join $margin_nodes]"
-line "+ [join $fuse_nodes]"
-line "+ cal cmp noofuse_core"
+core_instance
 line ""
 line "* fuse and cal pin capacitance"
 foreach n [concat $fuse_nodes cal] {
@@ -89,15 +98,7 @@ set out [open [file join $folder trim_fixture.spi] w]
 line "* noofuse trim fixture, written by benches/gen_fixture.tcl: do not edit"
 line "* The trim bench changes sources and resistors with alter, so names here are its interface."
 line ""
-line "* supplies"
-line "Vdda vdda 0 {vdd}"
-line "Vccd vccd 0 {vccd}"
-line "Vbias bias_supply 0 {vdd}"
-line ""
-line "* chip bias generator: ideal 10 uA into an nfet diode, copied onto iref"
-line "Ibias bias_supply bias_gate 10u"
-line "Xbias_diode bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-line "Xbias_sink iref bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+supplies_and_bias
 line ""
 line "* Selects are static through a decision, so sources stand in for their buffers' steady levels."
 line "* Only the strobe, which moves, comes through a kit buffer."
@@ -118,10 +119,5 @@ line "Rcal cal 0 2932"
 line "Ccal_tester cal 0 20p"
 line ""
 line "* core"
-line "Xcore vdda 0 iref apd strobe"
-line "+ [join $sel_nodes]"
-line "+ [join $trim_nodes]"
-line "+ [join $margin_nodes]"
-line "+ [join $fuse_nodes]"
-line "+ cal cmp noofuse_core"
+core_instance
 close $out

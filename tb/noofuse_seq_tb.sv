@@ -57,6 +57,12 @@ module noofuse_seq_tb;
     #13 pd = 1'b0;
   endtask
 
+  // pd high for one cycle, away from the clock edges
+  task automatic pulse_pd;
+    @(negedge clk); #7 pd = 1'b1;
+    @(negedge clk); #3 pd = 1'b0;
+  endtask
+
   int cycles;
 
   initial begin
@@ -92,8 +98,7 @@ module noofuse_seq_tb;
 
     // a 50 ns pd pulse between edges mid-read aborts, then a new read starts by itself
     fuses = 16'h0F0F;
-    @(negedge clk); #7 pd = 1'b1;
-    @(negedge clk); #3 pd = 1'b0;
+    pulse_pd;
     repeat (25) @(posedge clk);
     fuses = 16'h8001;
     #20 pd = 1'b1;
@@ -104,8 +109,7 @@ module noofuse_seq_tb;
 
     // pd raised between the last capture and the commit: no stale done
     fuses = 16'h00FF;
-    @(negedge clk); #7 pd = 1'b1;
-    @(negedge clk); #3 pd = 1'b0;
+    pulse_pd;
     wait (dut.state == dut.COMMIT);
     fuses = 16'h5555;
     #30 pd = 1'b1;
@@ -116,8 +120,7 @@ module noofuse_seq_tb;
     if (word !== 16'h5555) fail($sformatf("read after a commit-window pulse gave %h", word));
 
     // stopped clock: pd must power the core down without an edge
-    @(negedge clk); #7 pd = 1'b1;
-    @(negedge clk); #3 pd = 1'b0;
+    pulse_pd;
     repeat (20) @(posedge clk);
     #60 clock_on = 1'b0;
     #100 pd = 1'b1;
@@ -129,16 +132,14 @@ module noofuse_seq_tb;
     // calibration read: every slot reads cal against the normal tap
     margin = 2'b11;
     cal_blown = 1'b1;
-    @(negedge clk); #7 pd = 1'b1;
-    @(negedge clk); #3 pd = 1'b0;
+    pulse_pd;
     repeat (6) @(posedge clk); #1;
     if (sel !== 17'h10000 || margin_sel !== 3'b010) fail("calibration read must select cal and the normal tap");
     wait_done(60, cycles);
     if (word !== 16'hFFFF) fail($sformatf("calibration read gave %h", word));
     margin = 2'b10;
     trim = 4'd12;
-    @(negedge clk); #7 pd = 1'b1;
-    @(negedge clk); #3 pd = 1'b0;
+    pulse_pd;
     repeat (6) @(posedge clk); #1;
     if (margin_sel !== 3'b100 || trim_sel !== 16'h1000) fail("high margin and trim 12 not decoded");
     wait_done(60, cycles);
@@ -147,8 +148,7 @@ module noofuse_seq_tb;
 
     // reset mid-read clears word and done; released with pd low, a read starts
     fuses = 16'hA5A5;
-    @(negedge clk); #7 pd = 1'b1;
-    @(negedge clk); #3 pd = 1'b0;
+    pulse_pd;
     repeat (20) @(posedge clk);
     #10 rst_n = 1'b0;
     #1 if (!apd || done || word !== 16'h0) fail("reset mid-read must power down and clear word and done");

@@ -33,7 +33,32 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 signoff/noofuse.toml` in the run named in the last column. A row not met, or a part not built,
 stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| row | limit | figure | where | run | from |
+|---|---|---|---|---|---|
+| read_word_typical | 0 bit errors | 0 | tt | ci-2026-12-25 | schematic |
+| read_word | 0 bit errors | 0 at every corner | tt, slow, fast | ci-2026-12-25 | schematic |
+| threshold_trimmed | within 20% | -5.79% to +4.67% | slow sample 34, fast sample 15 | ci-2026-12-25 | schematic |
+| threshold_trimmed_10pct (stretch) | within 10% | -5.79% to +4.67% | slow sample 34, fast sample 15 | ci-2026-12-25 | schematic |
+| threshold_untrimmed (stretch, reported) | none | -21.17% to +18.1% | fast sample 19, slow sample 18 | ci-2026-12-25 | schematic |
+| margin_low_trimmed (stretch) | within 20% | -19.02% to +21.31%, missed | slow sample 16, fast sample 37 | ci-2026-12-25 | schematic |
+| margin_high_trimmed (stretch) | within 20% | -7.05% to +7.31% | fast sample 9, slow sample 4 | ci-2026-12-25 | schematic |
+| mirror_compliance | at most 3% | 0.40% | slow | ci-2026-12-25 | schematic |
+| wake_to_done | at most 6 us | 4.95 us | slow | ci-2026-12-25 | schematic |
+| powerdown_current | at most 1 uA | 0.013 uA | fast | ci-2026-12-25 | schematic |
+| read_current | at most 260 uA | 96.3 uA | tt | ci-2026-12-25 | schematic |
+| model_threshold | within 5% | not built | | | model |
+| sequencer_bench | 0 failures | not built | | | model |
+| sequencer_reset | 0 unknown outputs | not built | | | RTL |
+| flow rows (route violations, setup and hold slack at slow and fast) | 0 violations, slack at least 0 | not built | | | flow |
+| wake_current (project) | within 1% | -0.14% to +0.13% | slow, fast | ci-2026-12-25 | schematic |
+| current_after_done (project) | at most 1 uA | 0.013 uA | fast | ci-2026-12-25 | schematic |
+| iref_headroom (project) | at least 0.4 V | 0.523 V | slow | ci-2026-12-25 | schematic |
+
+The trim figures are the least and greatest over 40 mismatch samples at each of the three corners.
+Run ci-2026-12-25 is `.ci/run` on a clean clone of the commit that limits the comparator's tail
+current, on 8 cores (379 s). Its verdict is SIGNOFF OPEN, with the eight rows that are not built as
+its only open items. One typical trim run without mismatch (`signoff sim signoff/noofuse.toml trim --corner tt
+--samples 0`) took 15 s of CPU, against the 20 s budget.
 
 ## Tools
 

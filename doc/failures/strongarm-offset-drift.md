@@ -23,3 +23,5 @@ The inputs sit near 0.15 V, so with the tail fully on the pair's sources rise cl
 ## Fix
 
 The tail is a 0.5/2 pfet that limits the current to 3 to 10 uA over the corners, so the tail node settles at 0.8 to 0.9 V and the pair runs near 0.25 V of overdrive. The decision slows to 12 ns at slow (14.5 ns with both inputs near 0.6 V), inside the 30 ns budget.
+
+The same CI run with the new tail gave a trimmed threshold of -5.79% (slow sample 34) to +4.67% (fast sample 15), with a spread of 1.8% at slow and 1.5% at fast.
