@@ -9,6 +9,7 @@ proc run_case {name lines} {
   set deck [file join $folder $name.sp]
   set channel [open $deck w]
   puts $channel "$name"
+  puts $channel ".control\nset num_threads=1\n.endc"
   puts $channel [join $lines \n]
   puts $channel ".end"
   close $channel
@@ -61,5 +62,5 @@ check "power-down measurement of a short run fails" {
     "Iload vdda 0 0.25u" \
     ".control" "tran 10n 4u" ".endc" \
     ".include [file join $root benches lib powerdown_measure.spi]"]]
-  expect_error {spice_session::values $lines idda_ua} "*"
+  expect_error {spice_session::values $lines idda_ua} "*missing*"
 }
