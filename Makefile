@@ -7,11 +7,30 @@ MAIN := signoff/noofuse.toml
 RTL := rtl/noofuse_seq.sv
 COSIM := build/rtl/noofuse_seq_cosim
 
-.PHONY: all build fixtures test check signoff read pending clean
+DRAWN := sccm_mirror ref_leg strongarm
+GDS := $(DRAWN:%=build/gds/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all build layout layout-png fixtures test check signoff read crossings pending clean
 
 all: build
 
-build: $(COSIM) fixtures
+build: $(COSIM) fixtures layout
+
+# each script draws its block from the kit's generators and writes build/gds/CELL.gds
+layout: $(GDS)
+
+# the layout pictures in doc/, committed
+layout-png: $(GDS)
+	for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/layout-$$cell.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/snapshot.py || exit 1; \
+	done
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds build/mag/$*
+	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -30 build/gds/$*.log; exit 1; }
+	test -s $@
 
 # d_cosim loads the compiled file by this exact name, so no .vvp suffix
 $(COSIM): $(RTL) tb/noofuse_seq_cosim.sv
@@ -46,6 +65,14 @@ pending:
 # whole-circuit read at typical, printing the word
 read: build
 	$(SIGNOFF) sim $(MAIN) read --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI; the trim at 6 samples
+CROSSINGS := ss_1v98_m40,ff_1v62_85,sf_1v62_m40,fs_hot,ff_rchigh_1v98_85,ss_rclow_1v62_m40
+crossings: build
+	mkdir -p build/crossings
+	status=0; $(SIGNOFF) sim signoff/crossings/crossings.toml mirror powerdown read trim \
+	  --corner $(CROSSINGS) --samples 6 --out build/crossings/run >build/crossings/figures.txt 2>&1 || status=$$?; \
+	cat build/crossings/figures.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -93,21 +93,20 @@ foreach n [concat $fuse_nodes cal] {
 
 close $out
 
-# trim bench: static selects from sources, one strobe pulse, cal loaded by the tester
+# trim bench: static selects and one strobe pulse through kit buffers, cal loaded by the tester
 set out [open [file join $folder trim_fixture.spi] w]
 line "* noofuse trim fixture, written by benches/gen_fixture.tcl: do not edit"
 line "* The trim bench changes sources and resistors with alter, so names here are its interface."
 line ""
 supplies_and_bias
 line ""
-line "* Selects are static through a decision, so sources stand in for their buffers' steady levels."
-line "* Only the strobe, which moves, comes through a kit buffer."
-foreach n [concat $sel_nodes $trim_nodes $margin_nodes] {
-  line "V$n $n 0 dc 0"
+line "* core inputs from the sequencer's kit buffers, as in the read fixture"
+foreach n [concat $sel_nodes $trim_nodes $margin_nodes apd] {
+  line "V$n ${n}_src 0 dc 0"
+  line "X${n}_buffer ${n}_src 0 0 vccd vccd $n sky130_fd_sc_hd__buf_2"
 }
-line "Vapd apd 0 dc 0"
-line "Vstrobe strobe_in 0 pulse(0 {vccd} 2n 0.5n 0.5n 100n 200n)"
-line "Xstrobe_buffer strobe_in 0 0 vccd vccd strobe sky130_fd_sc_hd__buf_2"
+line "Vstrobe strobe_src 0 pulse(0 {vccd} 2n 0.5n 0.5n 100n 200n)"
+line "Xstrobe_buffer strobe_src 0 0 vccd vccd strobe sky130_fd_sc_hd__buf_2"
 line "Xcmp_buffer cmp 0 0 vccd vccd cmp_buf sky130_fd_sc_hd__buf_2"
 line ""
 line "* fuses: fuse0 is swept, the others intact; cal carries pad and tester capacitance"

@@ -4,6 +4,7 @@
 set root [pwd]
 source [file join $root benches lib trim_search.tcl]
 source [file join $root benches lib spice_session.tcl]
+source [file join $root benches lib strobe_decision.tcl]
 
 proc environment {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -24,8 +25,9 @@ set calibration_ohm 2932.0
 set nominal_code 7
 set resolution_pct 0.2
 set bracket {0.6 1.6}
-set decision_ns 20n
-set strobe_ns 100n
+# The sequencer captures cmp at the edge that ends the strobe cycle, just before strobe falls.
+set capture_ns 102n
+set comparator [dict create setp_b v(xcore.xcomparator.setp_b) setn_b v(xcore.xcomparator.setn_b) cmp v(cmp)]
 set trim_vdd 1.8
 set trim_temp 27
 
@@ -73,29 +75,14 @@ proc select {channel margin code} {
   }
 }
 
-# Level of cmp at the end of a transient of the given length
-proc decide {stop} {
-  global session
-  spice_session::command $session "tran 0.1n $stop"
-  spice_session::command $session "let cmp_level = v(cmp)\[length(v(cmp))-1\]"
-  set lines [spice_session::command $session "print cmp_level"]
-  return [dict get [spice_session::values $lines cmp_level] cmp_level]
-}
-
-# One decision through the real strobe, from a settled operating point. A decision still open after
-# the short transient is run again over the whole strobe cycle, and cmp must then sit near a rail.
+# One decision through the real strobe, from a settled operating point
 proc read_fuse {resistor ohms} {
-  global session supply decision_ns strobe_ns
+  global session supply comparator capture_ns
   spice_session::command $session "alter $resistor = $ohms"
-  foreach stop [list $decision_ns $strobe_ns] {
-    set level [decide $stop]
-    if {$level > 0.9 * $supply} {
-      return 1
-    } elseif {$level < 0.1 * $supply} {
-      return 0
-    }
+  if {[catch {strobe_decision::read $session $comparator $supply 0.1n $capture_ns} decision]} {
+    error "$resistor = $ohms Ohm: $decision"
   }
-  error "comparator undecided at $resistor = $ohms Ohm: cmp at $level V"
+  return $decision
 }
 
 proc read_code {code} {

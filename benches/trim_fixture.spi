@@ -11,47 +11,83 @@ Ibias bias_supply bias_gate 10u
 Xbias_diode bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbias_sink iref bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Selects are static through a decision, so sources stand in for their buffers' steady levels.
-* Only the strobe, which moves, comes through a kit buffer.
-Vsel0 sel0 0 dc 0
-Vsel1 sel1 0 dc 0
-Vsel2 sel2 0 dc 0
-Vsel3 sel3 0 dc 0
-Vsel4 sel4 0 dc 0
-Vsel5 sel5 0 dc 0
-Vsel6 sel6 0 dc 0
-Vsel7 sel7 0 dc 0
-Vsel8 sel8 0 dc 0
-Vsel9 sel9 0 dc 0
-Vsel10 sel10 0 dc 0
-Vsel11 sel11 0 dc 0
-Vsel12 sel12 0 dc 0
-Vsel13 sel13 0 dc 0
-Vsel14 sel14 0 dc 0
-Vsel15 sel15 0 dc 0
-Vsel16 sel16 0 dc 0
-Vtrim_sel0 trim_sel0 0 dc 0
-Vtrim_sel1 trim_sel1 0 dc 0
-Vtrim_sel2 trim_sel2 0 dc 0
-Vtrim_sel3 trim_sel3 0 dc 0
-Vtrim_sel4 trim_sel4 0 dc 0
-Vtrim_sel5 trim_sel5 0 dc 0
-Vtrim_sel6 trim_sel6 0 dc 0
-Vtrim_sel7 trim_sel7 0 dc 0
-Vtrim_sel8 trim_sel8 0 dc 0
-Vtrim_sel9 trim_sel9 0 dc 0
-Vtrim_sel10 trim_sel10 0 dc 0
-Vtrim_sel11 trim_sel11 0 dc 0
-Vtrim_sel12 trim_sel12 0 dc 0
-Vtrim_sel13 trim_sel13 0 dc 0
-Vtrim_sel14 trim_sel14 0 dc 0
-Vtrim_sel15 trim_sel15 0 dc 0
-Vmargin_sel0 margin_sel0 0 dc 0
-Vmargin_sel1 margin_sel1 0 dc 0
-Vmargin_sel2 margin_sel2 0 dc 0
-Vapd apd 0 dc 0
-Vstrobe strobe_in 0 pulse(0 {vccd} 2n 0.5n 0.5n 100n 200n)
-Xstrobe_buffer strobe_in 0 0 vccd vccd strobe sky130_fd_sc_hd__buf_2
+* core inputs from the sequencer's kit buffers, as in the read fixture
+Vsel0 sel0_src 0 dc 0
+Xsel0_buffer sel0_src 0 0 vccd vccd sel0 sky130_fd_sc_hd__buf_2
+Vsel1 sel1_src 0 dc 0
+Xsel1_buffer sel1_src 0 0 vccd vccd sel1 sky130_fd_sc_hd__buf_2
+Vsel2 sel2_src 0 dc 0
+Xsel2_buffer sel2_src 0 0 vccd vccd sel2 sky130_fd_sc_hd__buf_2
+Vsel3 sel3_src 0 dc 0
+Xsel3_buffer sel3_src 0 0 vccd vccd sel3 sky130_fd_sc_hd__buf_2
+Vsel4 sel4_src 0 dc 0
+Xsel4_buffer sel4_src 0 0 vccd vccd sel4 sky130_fd_sc_hd__buf_2
+Vsel5 sel5_src 0 dc 0
+Xsel5_buffer sel5_src 0 0 vccd vccd sel5 sky130_fd_sc_hd__buf_2
+Vsel6 sel6_src 0 dc 0
+Xsel6_buffer sel6_src 0 0 vccd vccd sel6 sky130_fd_sc_hd__buf_2
+Vsel7 sel7_src 0 dc 0
+Xsel7_buffer sel7_src 0 0 vccd vccd sel7 sky130_fd_sc_hd__buf_2
+Vsel8 sel8_src 0 dc 0
+Xsel8_buffer sel8_src 0 0 vccd vccd sel8 sky130_fd_sc_hd__buf_2
+Vsel9 sel9_src 0 dc 0
+Xsel9_buffer sel9_src 0 0 vccd vccd sel9 sky130_fd_sc_hd__buf_2
+Vsel10 sel10_src 0 dc 0
+Xsel10_buffer sel10_src 0 0 vccd vccd sel10 sky130_fd_sc_hd__buf_2
+Vsel11 sel11_src 0 dc 0
+Xsel11_buffer sel11_src 0 0 vccd vccd sel11 sky130_fd_sc_hd__buf_2
+Vsel12 sel12_src 0 dc 0
+Xsel12_buffer sel12_src 0 0 vccd vccd sel12 sky130_fd_sc_hd__buf_2
+Vsel13 sel13_src 0 dc 0
+Xsel13_buffer sel13_src 0 0 vccd vccd sel13 sky130_fd_sc_hd__buf_2
+Vsel14 sel14_src 0 dc 0
+Xsel14_buffer sel14_src 0 0 vccd vccd sel14 sky130_fd_sc_hd__buf_2
+Vsel15 sel15_src 0 dc 0
+Xsel15_buffer sel15_src 0 0 vccd vccd sel15 sky130_fd_sc_hd__buf_2
+Vsel16 sel16_src 0 dc 0
+Xsel16_buffer sel16_src 0 0 vccd vccd sel16 sky130_fd_sc_hd__buf_2
+Vtrim_sel0 trim_sel0_src 0 dc 0
+Xtrim_sel0_buffer trim_sel0_src 0 0 vccd vccd trim_sel0 sky130_fd_sc_hd__buf_2
+Vtrim_sel1 trim_sel1_src 0 dc 0
+Xtrim_sel1_buffer trim_sel1_src 0 0 vccd vccd trim_sel1 sky130_fd_sc_hd__buf_2
+Vtrim_sel2 trim_sel2_src 0 dc 0
+Xtrim_sel2_buffer trim_sel2_src 0 0 vccd vccd trim_sel2 sky130_fd_sc_hd__buf_2
+Vtrim_sel3 trim_sel3_src 0 dc 0
+Xtrim_sel3_buffer trim_sel3_src 0 0 vccd vccd trim_sel3 sky130_fd_sc_hd__buf_2
+Vtrim_sel4 trim_sel4_src 0 dc 0
+Xtrim_sel4_buffer trim_sel4_src 0 0 vccd vccd trim_sel4 sky130_fd_sc_hd__buf_2
+Vtrim_sel5 trim_sel5_src 0 dc 0
+Xtrim_sel5_buffer trim_sel5_src 0 0 vccd vccd trim_sel5 sky130_fd_sc_hd__buf_2
+Vtrim_sel6 trim_sel6_src 0 dc 0
+Xtrim_sel6_buffer trim_sel6_src 0 0 vccd vccd trim_sel6 sky130_fd_sc_hd__buf_2
+Vtrim_sel7 trim_sel7_src 0 dc 0
+Xtrim_sel7_buffer trim_sel7_src 0 0 vccd vccd trim_sel7 sky130_fd_sc_hd__buf_2
+Vtrim_sel8 trim_sel8_src 0 dc 0
+Xtrim_sel8_buffer trim_sel8_src 0 0 vccd vccd trim_sel8 sky130_fd_sc_hd__buf_2
+Vtrim_sel9 trim_sel9_src 0 dc 0
+Xtrim_sel9_buffer trim_sel9_src 0 0 vccd vccd trim_sel9 sky130_fd_sc_hd__buf_2
+Vtrim_sel10 trim_sel10_src 0 dc 0
+Xtrim_sel10_buffer trim_sel10_src 0 0 vccd vccd trim_sel10 sky130_fd_sc_hd__buf_2
+Vtrim_sel11 trim_sel11_src 0 dc 0
+Xtrim_sel11_buffer trim_sel11_src 0 0 vccd vccd trim_sel11 sky130_fd_sc_hd__buf_2
+Vtrim_sel12 trim_sel12_src 0 dc 0
+Xtrim_sel12_buffer trim_sel12_src 0 0 vccd vccd trim_sel12 sky130_fd_sc_hd__buf_2
+Vtrim_sel13 trim_sel13_src 0 dc 0
+Xtrim_sel13_buffer trim_sel13_src 0 0 vccd vccd trim_sel13 sky130_fd_sc_hd__buf_2
+Vtrim_sel14 trim_sel14_src 0 dc 0
+Xtrim_sel14_buffer trim_sel14_src 0 0 vccd vccd trim_sel14 sky130_fd_sc_hd__buf_2
+Vtrim_sel15 trim_sel15_src 0 dc 0
+Xtrim_sel15_buffer trim_sel15_src 0 0 vccd vccd trim_sel15 sky130_fd_sc_hd__buf_2
+Vmargin_sel0 margin_sel0_src 0 dc 0
+Xmargin_sel0_buffer margin_sel0_src 0 0 vccd vccd margin_sel0 sky130_fd_sc_hd__buf_2
+Vmargin_sel1 margin_sel1_src 0 dc 0
+Xmargin_sel1_buffer margin_sel1_src 0 0 vccd vccd margin_sel1 sky130_fd_sc_hd__buf_2
+Vmargin_sel2 margin_sel2_src 0 dc 0
+Xmargin_sel2_buffer margin_sel2_src 0 0 vccd vccd margin_sel2 sky130_fd_sc_hd__buf_2
+Vapd apd_src 0 dc 0
+Xapd_buffer apd_src 0 0 vccd vccd apd sky130_fd_sc_hd__buf_2
+Vstrobe strobe_src 0 pulse(0 {vccd} 2n 0.5n 0.5n 100n 200n)
+Xstrobe_buffer strobe_src 0 0 vccd vccd strobe sky130_fd_sc_hd__buf_2
 Xcmp_buffer cmp 0 0 vccd vccd cmp_buf sky130_fd_sc_hd__buf_2
 
 * fuses: fuse0 is swept, the others intact; cal carries pad and tester capacitance

@@ -21,7 +21,8 @@ XSIN strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * Narrow and long on purpose, so it limits the current to 3 to 10 uA. The pair then
 * runs near 0.25 V of overdrive instead of 1 V, and its gain ahead of the latch
 * cuts the latch mismatch and the offset drift over supply and temperature by
-* more than half. The slow corner still decides 2 mV within 15 ns.
+* more than half. The slow corner still decides 2 mV within 11 ns on the
+* schematic and 23 ns drawn, against 30 ns.
 XT tail strobe_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair, each half of a cross-coupled quad

@@ -2,8 +2,10 @@ Design review of the read plan
 ==============================
 
 The plan was broken against concrete cases before any circuit was drawn, and a second pass on the
-read sequence and the trim followed. Each case that held is below with its fix and what covers it.
-A case marked pending is covered by a part that is not built yet and stands in ``signoff/pending``.
+read sequence and the trim followed. The built read path was then reviewed against runs at the
+corners and at the crossings of the ranges (cases X1 to X4). Each case that held is below with its
+fix and what covers it. A case marked pending is covered by a part that is not built yet and
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +111,34 @@ A case marked pending is covered by a part that is not built yet and stands in `
      - Reset sets the read request, so releasing reset with ``pd`` low starts a read. A mid-read
        reset clears ``word`` and ``done``.
      - directed sequencer bench (mid-read reset, released with ``pd`` low)
+   * - X1
+     - At fs, 1.62 V and 85 C the StrongARM needs up to 20.5 ns near the low tap. The trim bench
+       read ``cmp`` at 20 ns and took the state that the SR latch still held as the decision, so
+       the low-margin search failed in two of six samples and read +27% in two others.
+     - serious
+     - A decision counts only when exactly one of ``setp_b`` and ``setn_b`` is low at the capture
+       point with ``cmp`` agreeing. Each transient stops once that state is reached, and a strobe
+       that never reaches it fails the run. Both nets are labelled in the comparator's layout.
+     - tests of the strobe decision (each way, a latch that never flips, a late flip, ``cmp``
+       stuck); the trim rows; the crossings record at fs, 1.62 V, 85 C
+   * - X2
+     - The trim fixture drove the selects and ``apd`` from ideal sources, so the replica and mux
+       gates saw ideal levels that the read never has.
+     - minor
+     - Every select, ``apd`` and ``strobe`` comes through ``sky130_fd_sc_hd__buf_2`` from the bench
+       sources, as in the read fixture.
+     - trim rows; the fixture check in ``make build``
+   * - X3
+     - The corners were closed without a run at the crossings of the ranges (slow and cold at high
+       supply, fast and hot at low supply, skewed devices, passives against transistors).
+     - minor
+     - ``make crossings`` runs the mirror, power-down, read and trim benches (trim at six samples)
+       at six crossings, outside CI.
+     - the crossings record in ``doc/crossings.md``
+   * - X4
+     - The fs, 1.62 V, 85 C crossing is where the comparator is slowest near the low tap, and no
+       row held it.
+     - serious
+     - The corner is kept in the project's configuration with the trimmed normal threshold at six
+       samples as a binding project row, and the low margin as a stretch row.
+     - rows ``threshold_trimmed_fs_hot`` and ``margin_low_fs_hot``

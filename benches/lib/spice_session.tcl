@@ -14,8 +14,9 @@ proc spice_session::open_deck {deck log} {
 }
 
 # Sends one command and returns the lines it printed. An ngspice error, a missing vector, a stalled
-# analysis, or a pipe that closes before the command is finished, is an error.
-proc spice_session::command {session text} {
+# analysis, or a pipe that closes before the command is finished, is an error. Lines that match one
+# of the expected patterns exactly (such as the note of a breakpoint's pause) are not.
+proc spice_session::command {session text {expected {}}} {
   variable marker
   set channel [dict get $session channel]
   set logfile [dict get $session log]
@@ -35,6 +36,7 @@ proc spice_session::command {session text} {
   }
   flush $logfile
   foreach line $lines {
+    if {[lsearch -exact $expected [string trim $line]] >= 0} continue
     if {[regexp -nocase {^\s*(error|fatal)\b|\merror:|failed!|checkvalid|not available|timestep too small|doanalyses} $line]} {
       error "ngspice reported an error during '$text': $line"
     }
