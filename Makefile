@@ -47,11 +47,11 @@ test: build
 
 # every configuration in signoff/, whole
 signoff: build
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # the pending list is printed whatever the verdict
 check:
@@ -70,9 +70,12 @@ read: build
 CROSSINGS := ss_1v98_m40,ff_1v62_85,sf_1v62_m40,fs_hot,ff_rchigh_1v98_85,ss_rclow_1v62_m40
 crossings: build
 	mkdir -p build/crossings
-	status=0; $(SIGNOFF) sim signoff/crossings/crossings.toml mirror powerdown read trim \
-	  --corner $(CROSSINGS) --samples 6 --out build/crossings/run >build/crossings/figures.txt 2>&1 || status=$$?; \
-	cat build/crossings/figures.txt; exit $$status
+	status=0; \
+	$(SIGNOFF) sim signoff/crossings/crossings.toml mirror powerdown read --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings/blocks >build/crossings/blocks.txt 2>&1 || status=$$?; \
+	$(SIGNOFF) sim signoff/crossings/crossings.toml trim --corner $(CROSSINGS) \
+	  --samples 6 --out build/crossings/trim >build/crossings/trim.txt 2>&1 || status=$$?; \
+	cat build/crossings/blocks.txt build/crossings/trim.txt; exit $$status
 
 clean:
 	rm -rf build
