@@ -29,36 +29,63 @@ SystemVerilog sequencer steps the mux, strobes the latch and fills the word.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run
-signoff/noofuse.toml` in the run named in the last column. A row not met, or a part not built,
-stands in `signoff/pending` with its reason.
+The mirror, the reference leg and the comparator are drawn in Magic (`layout/`), and every locked
+row runs on their extracted netlists (capacitance only). The mux and the wires between the blocks
+in `noofuse_core` stay schematic with estimated wire loads, since the core is not drawn. None of
+those estimated loads lay inside a drawn block, so none was dropped. signoff prints such a mixed
+netlist as "on the schematic", because the mux is one.
 
-| row | limit | figure | where | run | from |
+Figures marked extracted are from run ci-e2fbfca, `.ci/run` on a clean clone of commit e2fbfca.
+The schematic figures beside them are from run ci-2026-12-25, the same CI on the schematic alone,
+and are given where they differ. A row not met, or a part not built, stands in `signoff/pending`
+with its reason.
+
+| row | limit | extracted (ci-e2fbfca) | where | schematic (ci-2026-12-25) |
+|---|---|---|---|---|
+| read_word_typical | 0 bit errors | 0 | tt | 0 |
+| read_word | 0 bit errors | 0 at every corner | tt, slow, fast, fs_hot | 0 |
+| threshold_trimmed | within 20% | -4.34% to +4.27% | slow sample 13, fast sample 35 | -5.79% to +4.67% |
+| threshold_trimmed_10pct (stretch) | within 10% | -4.34% to +4.27% | slow sample 13, fast sample 35 | -5.79% to +4.67% |
+| threshold_untrimmed (stretch, reported) | none | -19.02% to +22.01% | fast sample 27, slow sample 8 | -21.17% to +18.1% |
+| margin_low_trimmed (stretch) | within 20% | -21.77% to +21.78%, missed in 4 of 120 | slow sample 16, fast sample 35 | -19.02% to +21.31%, missed |
+| margin_high_trimmed (stretch) | within 20% | -6.69% to +7.31% | fast sample 29, slow sample 11 | -7.05% to +7.31% |
+| mirror_compliance | at most 3% | 0.403% | slow | 0.40% |
+| wake_to_done | at most 6 us | 4.95 us | slow | 4.95 us |
+| powerdown_current | at most 1 uA | 0.015 uA | fast | 0.013 uA |
+| read_current | at most 260 uA | 96.7 uA | tt | 96.3 uA |
+| model_threshold | within 5% | not built | | |
+| sequencer_bench | 0 failures | not built | | |
+| sequencer_reset | 0 unknown outputs | not built | | |
+| flow rows (route violations, setup and hold slack at slow and fast) | 0 violations, slack at least 0 | not built | | |
+| wake_current (project) | within 1% | +0.04% to +0.18% | tt, fast | -0.14% to +0.13% |
+| current_after_done (project) | at most 1 uA | 0.047 uA | fs_hot | 0.013 uA at fast (fs_hot not yet a corner) |
+| iref_headroom (project) | at least 0.4 V | 0.523 V | slow | 0.523 V |
+| threshold_trimmed_fs_hot (project, 6 samples) | within 20% | +0.35% to +3.48% | fs_hot samples 4 and 5 | |
+| margin_low_fs_hot (project, stretch, 6 samples) | within 20% | -1.36% to +8.76% | fs_hot samples 6 and 5 | |
+
+The trim figures are the least and greatest over 40 mismatch samples at each of tt, slow and fast.
+fs_hot is fs devices at 1.62 V and 85 C, a crossing of the ranges kept as a corner (see
+the record Crossings of the corners in `doc/`); rows without corners of their own run there too. The low margin misses its
+stretch row because the additive trim moves the 1.5 kOhm tap by twice the fraction it needs. Run
+ci-e2fbfca took 1163 s on 8 cores that other jobs shared, and ended in SIGNOFF OPEN for the main
+configuration, with the eight rows that are not built as its only open items, and SIGNOFF PASS
+for each drawn block.
+
+Each drawn block also has its own configuration of kind analog, with zero DRC errors in the kit's
+KLayout deck and Magic's rules, an LVS match, and one row on the block alone, all from run
+ci-e2fbfca on the extracted layout:
+
+| block | row | limit | extracted | schematic | area |
 |---|---|---|---|---|---|
-| read_word_typical | 0 bit errors | 0 | tt | ci-2026-12-25 | schematic |
-| read_word | 0 bit errors | 0 at every corner | tt, slow, fast | ci-2026-12-25 | schematic |
-| threshold_trimmed | within 20% | -5.79% to +4.67% | slow sample 34, fast sample 15 | ci-2026-12-25 | schematic |
-| threshold_trimmed_10pct (stretch) | within 10% | -5.79% to +4.67% | slow sample 34, fast sample 15 | ci-2026-12-25 | schematic |
-| threshold_untrimmed (stretch, reported) | none | -21.17% to +18.1% | fast sample 19, slow sample 18 | ci-2026-12-25 | schematic |
-| margin_low_trimmed (stretch) | within 20% | -19.02% to +21.31%, missed | slow sample 16, fast sample 37 | ci-2026-12-25 | schematic |
-| margin_high_trimmed (stretch) | within 20% | -7.05% to +7.31% | fast sample 9, slow sample 4 | ci-2026-12-25 | schematic |
-| mirror_compliance | at most 3% | 0.40% | slow | ci-2026-12-25 | schematic |
-| wake_to_done | at most 6 us | 4.95 us | slow | ci-2026-12-25 | schematic |
-| powerdown_current | at most 1 uA | 0.013 uA | fast | ci-2026-12-25 | schematic |
-| read_current | at most 260 uA | 96.3 uA | tt | ci-2026-12-25 | schematic |
-| model_threshold | within 5% | not built | | | model |
-| sequencer_bench | 0 failures | not built | | | model |
-| sequencer_reset | 0 unknown outputs | not built | | | RTL |
-| flow rows (route violations, setup and hold slack at slow and fast) | 0 violations, slack at least 0 | not built | | | flow |
-| wake_current (project) | within 1% | -0.14% to +0.13% | slow, fast | ci-2026-12-25 | schematic |
-| current_after_done (project) | at most 1 uA | 0.013 uA | fast | ci-2026-12-25 | schematic |
-| iref_headroom (project) | at least 0.4 V | 0.523 V | slow | ci-2026-12-25 | schematic |
+| sccm_mirror | output_compliance: either output alone, 0 to 0.6 V | at most 3% | 0.395% at slow | | 2901 um2 |
+| ref_leg | tap_ratio: high-to-normal over normal-to-low span at code 0111 | within 1% of 2 | 0.0011% at fast | | 10016 um2 |
+| strongarm | decision_time: 2 mV input, either sign | at most 30 ns | 22.4 ns at slow, 11.0 ns at fast | 11.0 ns at slow | 3518 um2 |
 
-The trim figures are the least and greatest over 40 mismatch samples at each of the three corners.
-Run ci-2026-12-25 is `.ci/run` on a clean clone of the commit that limits the comparator's tail
-current, on 8 cores (379 s). Its verdict is SIGNOFF OPEN, with the eight rows that are not built as
-its only open items. One typical trim run without mismatch (`signoff sim signoff/noofuse.toml trim --corner tt
---samples 0`) took 15 s of CPU, against the 20 s budget.
+The sccm_mirror configuration also holds a planted layout fault (an output unit wired to the
+wrong output), which LVS catches, and the main configuration a planted circuit fault (the mirror
+units as standard-threshold devices), which the iref headroom row catches. Both were caught in
+ci-e2fbfca. The schematic decision time is from the comparator's development runs,
+recorded in its design failure note on the layout offset.
 
 ## Tools
 
@@ -69,13 +96,18 @@ The project needs these on the machine:
 | `signoff` | the project's sign-off. It runs the benches at every corner and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 with d_cosim | transistor benches, with the sequencer in Icarus inside the read benches |
 | Icarus Verilog | the sequencer, compiled for d_cosim, and the directed sequencer bench |
-| Tcl 8.6, make | the trim bench, the fixture generator, the tests and the build |
+| Tcl 8.6, make, patch | the trim bench, the fixture generator, the tests, the build and the planted faults |
+| Magic, Netgen, KLayout | the layout scripts, extraction, LVS and DRC (through `signoff`), and the layout pictures |
 | SKY130 (`$PDK_ROOT/sky130A`) | devices, models and the sky130_fd_sc_hd cells used as logic drivers |
 
 ## Use
 
 `make read` runs the whole-circuit read at the typical corner and prints the word it read
 (`word_read`, 45674 for the bench pattern 0xB26A) with its figures.
+
+`make layout` draws the three blocks from their scripts into `build/gds/`, and `make layout-png`
+redraws the pictures in `doc/`. `make crossings`, outside CI, runs the shortest bench of each
+block at the crossings of the corners, recorded in Crossings of the corners in `doc/`.
 
 `make check` is the test command. It builds the sequencer for d_cosim, checks that the committed
 fixtures match their generator, runs the tests of the project's own measurement code and the
@@ -87,9 +119,10 @@ directed sequencer bench, runs `signoff run` on each configuration in `signoff/`
 | folder | content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `noofuse_core`, which joins them with estimated wire loads |
+| `layout/` | one Magic Tcl script a drawn block, and the picture script |
 | `rtl/` | the sequencer |
 | `tb/` | the d_cosim wrapper and the directed sequencer bench |
 | `benches/` | ngspice decks, the trim bench, and the fixtures with their generator |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | tests of the measurement code, with `cases/` |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the design review table, the crossings record, the design failure notes and the layout pictures |
