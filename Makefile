@@ -4,14 +4,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/noofuse.toml
 
-RTL := rtl/noofuse_seq.sv
+RTL := rtl/noofuse_pkg.sv rtl/noofuse_seq.sv
 COSIM := build/rtl/noofuse_seq_cosim
 
 DRAWN := sccm_mirror ref_leg strongarm
 GDS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout layout-png fixtures test check signoff read crossings pending clean
+.PHONY: all build layout layout-png fixtures test check signoff read crossings flow noise plots model-record pending clean
 
 all: build
 
@@ -40,7 +40,8 @@ $(COSIM): $(RTL) tb/noofuse_seq_cosim.sv
 # the fixtures are committed; rebuilding them must leave them unchanged
 fixtures:
 	tclsh benches/gen_fixture.tcl
-	git diff --exit-code -- benches/read_fixture.spi benches/trim_fixture.spi
+	tclsh rtl/gen_trim_map.tcl
+	git diff --exit-code -- benches/read_fixture.spi benches/trim_fixture.spi rtl/noofuse_pkg.sv benches/lib/trim_map.tcl
 
 test: build
 	tclsh tests/run.tcl
@@ -76,6 +77,34 @@ crossings: build
 	$(SIGNOFF) sim signoff/crossings/crossings.toml trim --corner $(CROSSINGS) \
 	  --samples 6 --out build/crossings/trim >build/crossings/trim.txt 2>&1 || status=$$?; \
 	cat build/crossings/blocks.txt build/crossings/trim.txt; exit $$status
+
+# the datasheet plots in doc/, committed. VALUES is a signoff run's spec/values.csv, and VALUES_RUN
+# and VALUES_COMMIT name that run. An empty VALUES_COMMIT stands for the checkout's own commit.
+PLOT_MIRROR := $(SIGNOFF) sim -j 2 $(MAIN) mirror --corner tt,slow,fast --out build/plots/mirror
+PLOT_READ := $(SIGNOFF) sim -j 2 $(MAIN) read --corner slow --out build/plots/read
+VALUES_RUN ?= signoff run $(MAIN)
+VALUES_COMMIT ?=
+
+plots: build
+	@test -n "$(VALUES)" || { echo "plots: VALUES=path/to/spec/values.csv is needed"; exit 1; }
+	$(PLOT_MIRROR)
+	tclsh doc/plots/bench_plots.tcl mirror build/plots/mirror doc/mirror-current.png "$(PLOT_MIRROR)"
+	$(PLOT_READ)
+	tclsh doc/plots/bench_plots.tcl read build/plots/read doc/read-slow.png "$(PLOT_READ)"
+	tclsh doc/plots/bench_plots.tcl threshold $(VALUES) doc/trimmed-threshold.png "$(VALUES_RUN)" -commit "$(VALUES_COMMIT)"
+
+# the model's long record at every corner of the main configuration, outside CI: thresholds against
+# trim code, and 1,000 model parts a corner trimmed from 40 mismatch samples; plots in doc/
+model-record: build
+	tclsh model/record.tcl build/model_record
+
+# the comparator's input noise, an estimate from .noise, for the datasheet
+noise:
+	$(SIGNOFF) sim signoff/records/noise.toml strongarm_noise --corner tt,slow,fast --out build/noise
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/run.tcl
 
 clean:
 	rm -rf build

@@ -45,4 +45,10 @@ set num_threads=1
 
 .include benches/lib/mirror_measure.spi
 
+* swept currents for the datasheet plot, written into the run folder
+.control
+set wr_vecnames
+wrdata mirror_currents.txt dc1.i(vfuse) dc2.i(vref)
+.endc
+
 .end

@@ -38,10 +38,18 @@ set num_threads=1
 save vdda#branch vccd pd_pin strobe done_out xcore.top
 + word15_out word14_out word13_out word12_out word11_out word10_out word9_out word8_out
 + word7_out word6_out word5_out word4_out word3_out word2_out word1_out word0_out
++ xcore.com xcore.sense cmp apd
 tran 0.5n 6.6u
 compose expected values 1 0 1 1 0 0 1 0 0 1 1 0 1 0 1 0
 .endc
 
 .include benches/lib/read_measure.spi
+
+* comparator inputs and sequencer lines for the datasheet plot, written into the run folder
+.control
+set wr_vecnames
+set wr_singlescale
+wrdata read_waves.txt v(xcore.com) v(xcore.sense) v(strobe) v(cmp) v(apd) v(done_out)
+.endc
 
 .end

@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # Trim bench: calibration search at 1.8 V and 27 C, then thresholds at the corner with the code held
+# and mapped per margin as the sequencer applies it
 
 set root [pwd]
 source [file join $root benches lib trim_search.tcl]
 source [file join $root benches lib spice_session.tcl]
 source [file join $root benches lib strobe_decision.tcl]
+source [file join $root benches lib trim_map.tcl]
 
 proc environment {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -108,8 +110,8 @@ set status [catch {
   set figures [dict create]
   dict set figures threshold_error_pct [threshold normal $code]
   dict set figures untrimmed_error_pct [threshold normal $nominal_code]
-  dict set figures margin_low_error_pct [threshold low $code]
-  dict set figures margin_high_error_pct [threshold high $code]
+  dict set figures margin_low_error_pct [threshold low [trim_map::code low $code]]
+  dict set figures margin_high_error_pct [threshold high [trim_map::code high $code]]
   dict set figures trim_code $code
 } message]
 

@@ -142,3 +142,69 @@ stands in ``signoff/pending``.
      - The corner is kept in the project's configuration with the trimmed normal threshold at six
        samples as a binding project row, and the low margin as a stretch row.
      - rows ``threshold_trimmed_fs_hot`` and ``margin_low_fs_hot``
+   * - Y1
+     - The trim adds whole units at the bottom of the string, so the code that corrects the 3 kOhm
+       tap moves the 1.5 kOhm tap by twice the fraction it needs and the 6 kOhm tap by half. The low
+       margin kept the sheet shift with its sign reversed, up to +21.3% at fast on the schematic.
+     - serious
+     - The sequencer applies a code per margin from one table: K at the normal tap and the
+       calibration read, 7 + (K - 7)/2 rounded away from 7 at the low tap, 7 + 2(K - 7) clamped at
+       the high tap. One generator writes the table for the RTL and the trim bench.
+     - ``margin_low_trimmed`` and ``margin_high_trimmed`` (stretch), the trim map tests, every
+       code at every margin in the sequencer bench
+   * - Y2
+     - ``pd`` rises in the last two cycles of the commit wait. The commit is decided from the
+       synchronised request, which sees ``pd`` two edges late, so ``word`` loads the complete read
+       while ``done`` is held low.
+     - minor
+     - No change to the logic, because a commit that followed the raw ``pd`` could go metastable
+       and load part of the word. The datasheet states the case, and the chip reads ``word`` only
+       while ``done`` is high.
+     - sequencer bench (counts such loads apart and checks that the word is the read's own
+       captures)
+   * - Y3
+     - At slow the 2932 Ohm calibration resistor lies 0.04% from the code-4 threshold, so the model
+       and the transistors trimmed to different codes and the model row read +5.3%.
+     - serious
+     - The model bench bisects the comparator offset and both thresholds ten times finer than the
+       trim bench, and also prints the model at the transistors' code.
+     - ``model_threshold`` at every corner
+   * - Y4
+     - A 1 to 10 kOhm channel step kicks the shared mirror gate, and the settle time read that way
+       (194 ns) would have made every model strobe undefined.
+     - minor
+     - The settle time is taken from an intact fuse to one at the threshold, within 0.3%.
+     - model bench settle figure; ``read_word`` on transistors
+   * - Y5
+     - A mirror fault that leaves the calibration unbracketed stopped the model bench before it
+       printed any figure, so no row could catch it.
+     - minor
+     - Block figures are printed whatever the trim search finds, and only the threshold figures
+       are left out, with the reason.
+     - fault ``mirror_reference_unit_on_fuse`` caught by ``model_mirror_ratio``
+   * - Y6
+     - OpenSTA leaves paths through asynchronous set and clear pins untimed unless told, so the
+       release of ``pd`` and ``rst_n`` would have had no recovery or removal check.
+     - serious
+     - The flow switches those paths on in both timing hooks, and the SDC gives ``pd`` and
+       ``rst_n`` input delays against ``clk``. Nothing is cut by a false path.
+     - the five flow rows
+   * - Y7
+     - ``com`` floats while the core is powered down. At the start of the slow read bench, whose
+       operating point is taken before the sequencer drives ``apd`` high, the core is on with no
+       channel selected, ``com`` sits at vdda, and the mirror gate's rise then kicks it to 1.81 V,
+       0.19 V above vdda.
+     - minor
+     - No change. The sequencer never powers the core without a channel selected (bit 0 is selected
+       through the wake), and reset holds ``apd`` high from power-up. After a read at slow the same
+       kick leaves ``com`` at 0.74 V, well inside the supply.
+     - read bench waveform at slow (``make plots``)
+   * - Y8
+     - The comparator's offset sigma is 6.3 mV on the schematic and 7.1 to 7.5 mV extracted, against
+       the 5 mV of the threshold budget. A 3-sigma offset then takes 15% of the 150 mV threshold,
+       which with the res_high_po corners comes near the end of the trim range (-31% to +36%).
+     - minor
+     - No change. Every sample and every model part trimmed inside the range, and the trimmed
+       threshold does not depend on the offset.
+     - ``threshold_trimmed`` (40 samples a corner); the model record (1,000 parts a corner, none
+       unbracketed)

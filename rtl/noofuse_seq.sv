@@ -5,10 +5,14 @@
 // committed and done rises, unless pd was raised since the read started.
 // A rising pd acts without the clock: it powers the core down, drops every select and clears done,
 // and the abort reaches the state machine only through a two-flop synchroniser.
+// At a margin read the trim code is mapped so that the 1.5 and 6 kOhm taps move by about the same
+// fraction as the 3 kOhm tap (noofuse_pkg).
 
 `timescale 1ns/1ps
 
-module noofuse_seq (
+module noofuse_seq
+  import noofuse_pkg::*;
+(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        pd,
@@ -147,11 +151,19 @@ module noofuse_seq (
       margin_sel_q <= '0;
     end else if (start) begin
       sel_q        <= (margin == 2'b11) ? 17'h10000 : 17'h00001;
-      trim_sel_q   <= 16'h0001 << trim;
       case (margin)
-        2'b01:   margin_sel_q <= 3'b001;
-        2'b10:   margin_sel_q <= 3'b100;
-        default: margin_sel_q <= 3'b010;
+        2'b01: begin
+          margin_sel_q <= 3'b001;
+          trim_sel_q   <= 16'h0001 << low_margin_code(trim);
+        end
+        2'b10: begin
+          margin_sel_q <= 3'b100;
+          trim_sel_q   <= 16'h0001 << high_margin_code(trim);
+        end
+        default: begin
+          margin_sel_q <= 3'b010;
+          trim_sel_q   <= 16'h0001 << trim;
+        end
       endcase
     end else if (abort || (state == READ && phase && bit_index == 4'd15)) begin
       sel_q        <= '0;

@@ -1,0 +1,201 @@
+// Real-number model of noofuse_core
+//
+// The mirror sources a current into each leg that falls with its node voltage, the fuse current
+// flows through the mux channel into the selected fuse, and the reference current flows down the
+// 52-unit string into the selected trim gate. At the strobe the comparator weighs com against the
+// sense tap less its input offset, and its SR latch holds the answer until the next decision.
+`timescale 1ns / 1ps
+
+module noofuse_core_model (
+  input  logic        apd,
+  input  logic        strobe,
+  input  logic [16:0] sel,
+  input  logic [15:0] trim_sel,
+  input  logic [2:0]  margin_sel,
+  output logic        cmp
+);
+
+  real fuse_ohm [0:16] = '{1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0,
+                           1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 2932.0};
+
+  // typical parameters
+  // From the model bench's block runs at tt (extracted mirror, reference leg and comparator,
+  // schematic mux), run by signoff sim of bench model at tt on the commit that adds this model.
+  real supply_v                 = 1.8;
+  real fuse_current_ua          = 50.4627;
+  real fuse_conductance_us      = 0.511519;
+  real reference_current_ua     = 50.4627;
+  real reference_conductance_us = 0.511036;
+  real mux_ohm                  = 33.4063;
+  real mux_ohm_per_volt         = 59.6794;
+  real gate_ohm                 = 37.8447;
+  real unit_ohm                 = 136.763;
+  real offset_low_mv            = 0.31998;
+  real offset_normal_mv         = 0.277156;
+  real offset_high_mv           = 0.246858;
+  real decision_ns              = 14.0888;
+  real wake_ns                  = 392.329;
+  real settle_ns                = 55.6705;
+
+  // Units from the trim0 tap up to each sense tap, at code 0
+  localparam int LOW_UNITS    = 4;
+  localparam int NORMAL_UNITS = 15;
+  localparam int TOP_UNITS    = 37;
+
+  real wake_start   = 0.0;
+  real select_start = 0.0;
+  int  decision_count = 0;
+  bit  deciding = 1'b0;
+
+  initial begin
+    string file;
+    cmp = 1'bx;
+    if ($value$plusargs("core_model_parameters=%s", file)) begin
+      load_parameters(file);
+    end
+  end
+
+  // parameter file
+  // One "name value" pair a line, and # starts a comment. An unknown name, a line that does not
+  // parse, or a file that can't be opened stops the simulation, so no corner runs on defaults.
+  task automatic load_parameters(input string file);
+    int    descriptor;
+    int    count;
+    int    loaded;
+    string line;
+    string name;
+    string extra;
+    real   value;
+    descriptor = $fopen(file, "r");
+    if (descriptor == 0) begin
+      $fatal(1, "core model: can't open parameter file %s", file);
+    end
+    loaded = 0;
+    while ($fgets(line, descriptor) > 0) begin
+      count = $sscanf(line, "%s %f %s", name, value, extra);
+      if (count <= 0 || name.substr(0, 0) == "#") begin
+        continue;
+      end
+      if (count != 2 && !(count == 3 && extra.substr(0, 0) == "#")) begin
+        $fatal(1, "core model: %s: can't read '%s'", file, line);
+      end
+      if (name == "supply_v") supply_v = value;
+      else if (name == "fuse_current_ua") fuse_current_ua = value;
+      else if (name == "fuse_conductance_us") fuse_conductance_us = value;
+      else if (name == "reference_current_ua") reference_current_ua = value;
+      else if (name == "reference_conductance_us") reference_conductance_us = value;
+      else if (name == "mux_ohm") mux_ohm = value;
+      else if (name == "mux_ohm_per_volt") mux_ohm_per_volt = value;
+      else if (name == "gate_ohm") gate_ohm = value;
+      else if (name == "unit_ohm") unit_ohm = value;
+      else if (name == "offset_low_mv") offset_low_mv = value;
+      else if (name == "offset_normal_mv") offset_normal_mv = value;
+      else if (name == "offset_high_mv") offset_high_mv = value;
+      else if (name == "decision_ns") decision_ns = value;
+      else if (name == "wake_ns") wake_ns = value;
+      else if (name == "settle_ns") settle_ns = value;
+      else $fatal(1, "core model: %s: unknown parameter %s", file, name);
+      loaded++;
+    end
+    $fclose(descriptor);
+    if (loaded != 15) begin
+      $fatal(1, "core model: %s sets %0d of the 15 parameters", file, loaded);
+    end
+  endtask
+
+  // Index of the one high bit, or -1 when none, several or an unknown bit is high
+  function automatic int hot_index(input logic [16:0] bits, input int width);
+    int index = -1;
+    for (int bit_index = 0; bit_index < width; bit_index++) begin
+      if (bits[bit_index] === 1'b1) begin
+        if (index >= 0) return -1;
+        index = bit_index;
+      end else if (bits[bit_index] !== 1'b0) begin
+        return -1;
+      end
+    end
+    return index;
+  endfunction
+
+  // fuse node
+  // The mux resistance rises with the pin voltage, so com is found by a few fixed-point steps.
+  // The mirror can't lift com past the supply.
+  function automatic real com_volts(input real ohms);
+    real current;
+    real pin;
+    real com = 0.3;
+    repeat (8) begin
+      current = (fuse_current_ua - fuse_conductance_us * (com - 0.3)) * 1.0e-6;
+      pin = current * ohms;
+      com = current * (ohms + mux_ohm + mux_ohm_per_volt * pin);
+      if (com > supply_v) com = supply_v;
+    end
+    return com;
+  endfunction
+
+  // reference leg
+  function automatic real tap_ohm(input int margin, input int code);
+    int units = (margin == 0 ? LOW_UNITS : margin == 1 ? NORMAL_UNITS : TOP_UNITS) + code;
+    return gate_ohm + unit_ohm * units;
+  endfunction
+
+  function automatic real sense_volts(input int margin, input int code);
+    real top = tap_ohm(2, code);
+    real current = (reference_current_ua + 0.3 * reference_conductance_us)
+                   / (1.0 + reference_conductance_us * 1.0e-6 * top) * 1.0e-6;
+    return current * tap_ohm(margin, code);
+  endfunction
+
+  function automatic real offset_volts(input int margin);
+    return (margin == 0 ? offset_low_mv : margin == 1 ? offset_normal_mv : offset_high_mv) * 1.0e-3;
+  endfunction
+
+  // comparator
+  // A strobe with the core unpowered, still waking, on a select that is not one-hot or on a node
+  // still settling has no defined answer. So has a strobe that falls before the decision, or
+  // apd rising during it.
+  function automatic logic decide();
+    int channel = hot_index(sel, 17);
+    int margin = hot_index({14'b0, margin_sel}, 3);
+    int code = hot_index({1'b0, trim_sel}, 16);
+    real ohms;
+    if (apd !== 1'b0 || $realtime - wake_start < wake_ns) return 1'bx;
+    if (channel < 0 || margin < 0 || code < 0) return 1'bx;
+    if ($realtime - select_start < settle_ns) return 1'bx;
+    ohms = fuse_ohm[channel];
+    if (!(ohms > 0.0)) return 1'bx;
+    return com_volts(ohms) - sense_volts(margin, code) > offset_volts(margin);
+  endfunction
+
+  always @(apd) begin
+    if (apd === 1'b0) wake_start = $realtime;
+  end
+
+  always @(sel or trim_sel or margin_sel) begin
+    select_start = $realtime;
+  end
+
+  // A later strobe edge voids a decision still in flight.
+  task automatic decision_after(input int count);
+    logic answer = decide();
+    #(decision_ns);
+    if (count == decision_count) begin
+      cmp = apd === 1'b0 ? answer : 1'bx;
+      deciding = 1'b0;
+    end
+  endtask
+
+  always @(strobe) begin
+    decision_count++;
+    if (strobe === 1'b1) begin
+      deciding = 1'b1;
+      fork
+        decision_after(decision_count);
+      join_none
+    end else if (strobe !== 1'b0 || deciding) begin
+      cmp = 1'bx;
+      deciding = 1'b0;
+    end
+  end
+
+endmodule

@@ -79,9 +79,11 @@ this.
 
 With the blocks extracted, the spread of the untrimmed threshold over the same six samples is
 wider (sigma 5.7 to 6.0% against 2.3 to 2.5% on the schematic), and the trim codes spread from 5
-to 8 instead of 7 to 8. We have not traced the cause yet. One difference between the netlists is
-that the drawn mirror's wide device is four 20 um fingers where the schematic has one 80 um
-device. The trim takes the difference out, and the trimmed spread is about the same on both.
+to 8 instead of 7 to 8. Six samples are too few to compare spreads. Over twelve samples at tt the
+comparator's offset sigma is 6.3 mV on the schematic and 7.5 mV extracted, and the mirror ratio's
+sigma is 0.90% on both (`signoff sim` of the model record's mismatch block run, `--samples 12`,
+with and without `--schematic`). The trim takes the offset out, and the trimmed spread is about
+the same on both.
 
 ## Cases kept as rows
 
