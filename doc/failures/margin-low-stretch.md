@@ -6,6 +6,27 @@ The stretch row for the low margin threshold (within 20% of 1.5 kOhm after trim)
 
 The trim adds or removes resistance at the bottom of the string, in fixed units. It cancels the comparator offset and the res_high_po process shift at 3 kOhm exactly, but the 1.5 kOhm tap then carries twice the relative correction it needs. At fast (res low, sheet 0.852 of nominal) the code moves up by about four steps, which puts about 460 Ohm of the corner's own ohms under a tap of 1280 Ohm, and the margin threshold lands 15.3% high on average over the 40 fast samples. Slow moves it the other way.
 
+## Attempts
+
+| attempt | change | low margin over 40 samples a corner | run |
+|---|---|---|---|
+| first cut | none | +27.75% at fast sample 19 | CI on the schematic, first comparator |
+| 1 | comparator tail limited to 3 to 10 uA, cutting its offset drift | -19.02% to +21.31%, fast sample 37 | ci-2026-12-25, schematic |
+| (layout) | mirror, reference leg and comparator drawn and extracted, no design change | -21.77% to +21.78%, 4 of 120 outside | ci-e2fbfca, extracted |
+| 2 | margin-scaled trim map in the sequencer | -11.73% to +20.39%, 1 of 120 outside, fast sample 5 | ci-eef11fc, extracted |
+
+The map removes the sheet shift from the low tap, and the spread it leaves comes from the
+comparator offset. Fast sample 5 trimmed to code 8, where the nominal part at fast trims to
+code 10 (model bench in ci-eef11fc): the corner asks for three units more than code 7, and a large
+offset took two of them back. The low tap needs the whole offset correction and half the sheet
+correction, about half a unit below code 7, but the map gives code 8, because it takes a one-step
+trim for offset alone. One and a half units of 120 Ohm at fast are 12% of 1.5 kOhm. The
+model record (1,000 parts a corner, 40 mismatch block runs for the spreads) agrees: 9 of 1,000
+parts at fast and 1 at fs_hot read past 20%, with the offset sigma at 7.1 to 7.5 mV against the
+5 mV of the budget.
+
 ## Fix
 
-None yet. A proportional trim, which scales the whole string with the code, would move every tap by the same fraction. That is a change to the reference leg and the trim plan, and no attempt at it has been made yet.
+The remaining lever is the comparator offset itself, which moves every margin read by the part of
+its correction that the map cannot give. Until that is cut, the row stays in the pending list
+with its best figure, +20.39%.

@@ -1,0 +1,238 @@
+# noofuse datasheet
+
+noofuse reads a 16-bit eFuse trim word in SKY130 and hands it to the chip. When `pd` falls it
+powers up its analog core, compares each of the sixteen fuses in turn with a trimmed res_high_po
+reference, latches the word, raises `done` and powers the core down again. A fuse below the
+threshold (3 kOhm nominal) reads 0 (intact) and one above it reads 1 (blown). Between reads the
+core draws only leakage.
+
+The core is a PMOS self-cascode mirror that sources 50 uA into the selected fuse and 50 uA into
+a reference string, a 17-channel transmission-gate mux, and a PMOS-input StrongARM comparator
+with an SR latch behind it. A small synchronous sequencer on the logic supply runs the read.
+Both margin thresholds (1.5 and 6 kOhm) are available for screening marginal fuses, and a
+calibration channel lets the test floor trim the threshold once per part.
+
+The macro holds no feedback amplifier and no self-biased block. The mirror is set from the
+chip's 10 uA bias on `iref`, so no stability or start-up figure applies. Its wake-up from
+power-down is given below.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdda | supply | analog supply, 1.62 to 1.98 V |
+| vccd | supply | logic supply, at the same level as vdda |
+| vss | ground | the one ground, which also taps the substrate |
+| iref | input | 10 uA drawn out of the pin by the chip's bias generator, which must stay in saturation down to 0.4 V on the pin |
+| fuse[15:0] | analog | one fuse from each pin to vss |
+| cal | analog | calibration channel: a precision resistor to vss on the tester, used only to trim |
+| clk | input | read clock, 10 MHz |
+| rst_n | input | asynchronous reset, active low |
+| pd | input | power-down, active high. It powers the core down at once, with or without the clock, and its falling edge starts a read |
+| margin[1:0] | input | 00 normal (3 kOhm), 01 low margin (1.5 kOhm), 10 high margin (6 kOhm), 11 calibration read |
+| trim[3:0] | input | reference trim code K, 0111 nominal. A higher code raises the threshold |
+| word[15:0] | output | the last completed read |
+| done | output | high when `word` holds the read started by the last fall of `pd` |
+
+`margin` and `trim` are registered when a read starts and may change during a read.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdda, vccd | 1.62 | 1.8 | 1.98 | V |
+| junction temperature | -40 | 27 | 85 | C |
+| clk frequency | | 10 | 10 | MHz |
+| iref current | | 10 | | uA |
+| intact fuse | | 1 | 1.5 | kOhm |
+| blown fuse | 6 | 10 | | kOhm |
+| capacitance on a fuse pin | | 0.2 | | pF |
+| calibration resistor on `cal` (trim only) | | 2932 | | Ohm |
+
+## Read sequence
+
+```
+clk     _|"|_|"|_|"|_|"|_ ... _|"|_|"|_|"|_|"|_ ... _|"|_|"|_|"|_|"|_|"|_
+pd      """\_____________________________________________________________
+apd     """""""""""""\_______ ... ___________________ ... _____/""""""""""
+sel               bit 0 selected        | bit 0 | bit 1 |   | bit 15 |
+strobe  ______________________ ... ___/"""\___/"""\__ ... /"""\__________
+done    _____________________________________________________ ... __/"""
+word    old word ............................................... ..X new
+           |<- 2-3 ->|<--- 12 wake --->|<-- 16 x (settle, strobe) -->|<3>|
+```
+
+All times are counts of `clk`. A falling `pd` passes a two-flop synchroniser, then `apd` falls
+and the core gets twelve cycles to bias up, with bit 0 already selected. Each bit then takes a
+settle cycle, in which the mux moves to the bit, and a strobe cycle, in which the comparator
+decides. `cmp` is captured at the edge that ends the strobe cycle. The core is powered down at
+the last capture, and three cycles later `word` is loaded and `done` rises. At margin 11 every
+bit slot reads the calibration channel against the normal tap, so the word is all zeros or all
+ones.
+
+| step | cycles | time at 10 MHz |
+|---|---|---|
+| `pd` synchroniser and clock phase | 2 to 3 | 0.2 to 0.3 us |
+| bias wake | 12 | 1.2 us |
+| 16 bits of settle and strobe | 32 | 3.2 us |
+| core off to `word` and `done` | 3 | 0.3 us |
+| `pd` falling to `done` | 49 to 50 | 4.95 us |
+
+The wake-up figure at each corner is in the electrical characteristics. It is set by the clock
+count, so it is the same at every corner, and the bench figures below show that the mirror has
+settled well before the first strobe.
+
+### Power-down, aborts and reset
+
+- While `pd` is high or `rst_n` is low, `apd` is high, every select and `strobe` are low and
+  `done` is low. This takes effect at once, without a clock edge, so a stopped clock cannot hold
+  the core on.
+- `done` falls as soon as `pd` rises and stays low until a read that started after it
+  completes. A chip that raises and releases `pd` and then polls `done` never sees the old word
+  flagged as new.
+- A read cut short by `pd` before its sixteenth capture leaves `word` unchanged. When `pd` falls
+  again a new read starts from the beginning.
+- A read whose sixteen captures are done may still load `word` if `pd` rises in the last two
+  cycles before the commit, because the commit is decided from the synchronised request. `word`
+  then holds that complete read while `done` stays low. Read `word` only while `done` is high.
+- Reset clears `word` and `done`. Releasing reset with `pd` low starts a read, so a chip that
+  holds `pd` low from power-up gets its trims without a `pd` pulse.
+
+## Trim procedure
+
+The threshold is set once per part at 1.8 V and 27 C, on the tester, and the code is stored in
+the chip's own trim storage and applied on `trim` at every read.
+
+1. Connect 2932 Ohm (3 kOhm less half a trim step, 0.1% or better) from `cal` to vss.
+2. Set `margin` to 11 (calibration read).
+3. Search the code by bisection over `trim`. For each code, pulse `pd` and wait for `done`. The
+   word is all ones when the threshold is below the resistor (the calibration resistor reads
+   blown) and all zeros when it is above.
+4. Check first that code 15 reads all zeros and code 0 reads all ones. Then keep a low code that
+   reads all ones and a high code that reads all zeros, starting from 0 and 15. Read the code
+   midway between them. If it reads all ones it becomes the low code, otherwise the high code.
+   Stop when the two are adjacent.
+5. Store the high code K, the lowest code that reads all zeros. The normal threshold of that part then lies
+   between the resistor and one step above it.
+6. If code 15 reads all ones or code 0 reads all zeros, the search is saturated. The part's
+   threshold cannot be brought to 3 kOhm, which means a fault in the reference leg or the
+   comparator, or a wrong resistor on `cal`. Reject the part, never store an end code.
+
+Four reads settle the code after the two end checks. One step is one unit of the reference
+string, 136 Ohm or 4.5% of 3 kOhm at nominal sheet resistance, and the range is about -31% to
++36% around code 0111.
+
+### Margin reads
+
+With `margin` at 01 or 10 the sequencer reads the 1.5 or 6 kOhm tap. The trim adds whole units
+at the bottom of the string, so a code that corrects the 3 kOhm tap would move the 1.5 kOhm tap
+by twice the fraction it needs and the 6 kOhm tap by half. The sequencer therefore maps the
+stored code K for each margin, so that every tap moves by about the same fraction.
+
+| trim K | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| low margin code | 3 | 4 | 4 | 5 | 5 | 6 | 6 | 7 | 8 | 8 | 9 | 9 | 10 | 10 | 11 | 11 |
+| high margin code | 0 | 0 | 0 | 0 | 1 | 3 | 5 | 7 | 9 | 11 | 13 | 15 | 15 | 15 | 15 | 15 |
+
+The chip applies the same K on `trim` for every read, and the mapping is done inside. What the
+map cannot correct (half a unit of rounding at the low tap, the comparator offset, and the clamp
+of the high code) is worked out in the project's note Margin threshold budget.
+
+## Electrical characteristics
+
+Every figure names its run. Run ci-eef11fc is `.ci/run` on a clean clone of commit eef11fc,
+whose `signoff run` of the main configuration ended in SIGNOFF PASS. "Extracted" means the
+mirror, the reference leg and the comparator extracted from their layouts (capacitance only),
+with the mux and the wires between blocks as schematic with estimated loads. The model record
+is `make model-record` at eef11fc, and the noise estimate `make noise` at eef11fc.
+
+### Threshold
+
+| parameter | condition | min | max | unit | from | run |
+|---|---|---|---|---|---|---|
+| normal threshold after trim, error from 3 kOhm | tt, slow, fast, 40 samples each | -4.34 | +4.27 | % | extracted | ci-eef11fc |
+| normal threshold after trim | fs_hot, 6 samples | +0.35 | +3.48 | % | extracted | ci-eef11fc |
+| normal threshold before trim (code 0111) | tt, slow, fast, 40 samples each | -19.02 | +22.01 | % | extracted | ci-eef11fc |
+| low margin threshold after trim, error from 1.5 kOhm | tt, slow, fast, 40 samples each | -11.73 | +20.39 | % | extracted | ci-eef11fc |
+| low margin threshold after trim | fs_hot, 6 samples | -1.36 | +17.65 | % | extracted | ci-eef11fc |
+| high margin threshold after trim, error from 6 kOhm | tt, slow, fast, 40 samples each | -5.07 | +4.47 | % | extracted | ci-eef11fc |
+| normal threshold after trim | 1,000 parts at each of tt, slow, fast, fs_hot | -4.87 | +5.49 | % | model | model record |
+| low margin threshold after trim | 1,000 parts at each corner | -19.27 | +23.41 | % | model | model record |
+| high margin threshold after trim | 1,000 parts at each corner | -8.57 | +9.79 | % | model | model record |
+| model threshold against the transistors' | tt, slow, fast, fs_hot, nominal part | -0.072 | -0.024 | % | model and extracted | ci-eef11fc |
+
+The low margin misses the 20% of the specification's stretch row at fast sample 5 (+20.39%) and,
+in the model record, in 9 of 1,000 parts at fast and 1 at fs_hot. The cause is the comparator
+offset, which the low tap carries at half its correction, and the half unit of rounding of the
+map (see the project's note Margin threshold budget).
+
+### Read and timing
+
+| parameter | condition | typ | max | unit | from | run |
+|---|---|---|---|---|---|---|
+| bit errors, pattern 0xB26A with intact fuses of 1 and 1.5 kOhm and blown fuses of 6 and 10 kOhm | tt, slow, fast, fs_hot | 0 | 0 | bits | extracted | ci-eef11fc |
+| `pd` falling to `done` | tt, slow, fast, fs_hot | 4.95 | 4.95 | us | extracted | ci-eef11fc |
+| bias wake, mirror within 1% of its settled current | tt, slow, fast, fs_hot | 366 to 392 | 392 | ns | extracted | ci-eef11fc, model bench |
+| reference leg current at bit 0 against bit 15 | tt, slow, fast, fs_hot | +0.04 to +0.18 | +0.18 | % | extracted | ci-eef11fc |
+| fuse node settling to 0.3%, 1 to 3 kOhm step | tt, slow, fast, fs_hot | 55 to 58 | 58 | ns | extracted | ci-eef11fc, model bench |
+| comparator decision, 2 mV input | tt, slow, fast | 14.3 | 22.4 (slow) | ns | extracted | ci-eef11fc, strongarm configuration |
+
+### Supply and bias
+
+| parameter | condition | min | typ | max | unit | from | run |
+|---|---|---|---|---|---|---|---|
+| average vdda current during a read | tt | | 96.7 | | uA | extracted | ci-eef11fc |
+| average vdda current during a read | slow, fast, fs_hot | 93.2 | | 100.3 | uA | extracted | ci-eef11fc |
+| vdda current in power-down | fast (1.98 V, 85 C) | | | 0.015 | uA | extracted | ci-eef11fc |
+| vdda current in power-down | fs, 1.62 V, 85 C | | | 0.046 | uA | extracted | crossings-extracted-blocks |
+| vdda current 0.5 to 1 us after `done` | tt, slow, fast, fs_hot | | | 0.047 | uA | extracted | ci-eef11fc |
+| mirror output current change, fuse node 0 to 0.6 V | tt, slow, fast, fs_hot | | | 0.40 | % | extracted | ci-eef11fc |
+| `iref` pin voltage at 10 uA | tt, slow, fast, fs_hot | 0.523 | | | V | extracted | ci-eef11fc |
+| mirror ratio, fuse over reference output, sigma | 40 samples at each corner | | 0.64 to 1.07 | | % | extracted | model record |
+
+### Comparator
+
+| parameter | condition | typ | unit | from | run |
+|---|---|---|---|---|---|
+| input offset, nominal part | tt, slow, fast, fs_hot | 0.26 to 0.52 | mV | extracted | ci-eef11fc, model bench |
+| input offset, sigma over 40 samples | tt, slow, fast, fs_hot | 7.1 to 7.5 | mV | extracted | model record |
+| input-referred noise, 100 kHz to 62.5 MHz (estimate from .noise) | tt, slow, fast | 0.33 to 0.37 | mV rms | schematic input stage | make noise |
+| input-referred noise density at 1 MHz (estimate from .noise) | tt, slow, fast | 31 to 33 | nV/rtHz | schematic input stage | make noise |
+
+ngspice has no periodic noise analysis. The noise figure is the input stage's small-signal noise
+at its integrating point (drains held at 0.3 V), integrated up to 1/(2t) for the typical decision
+time t of 8 ns, so it is an estimate. At 0.35 mV rms it is small against the 6.8 mV of one trim
+step at the normal tap.
+
+### Sequencer and area
+
+| parameter | condition | figure | unit | from | run |
+|---|---|---|---|---|---|
+| worst setup slack, 10 MHz, 5% derate | slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) | 35.7 and 38.4 | ns | OpenROAD flow | ci-eef11fc |
+| worst hold slack | slow and fast | 0.433 and 0.117 | ns | OpenROAD flow | ci-eef11fc |
+| router violations | | 0 | | OpenROAD flow | ci-eef11fc |
+| sequencer die | sky130_fd_sc_hd | 111.5 x 111.5 | um | OpenROAD flow | ci-eef11fc |
+| drawn blocks | mirror, reference leg, comparator | 2901, 10016, 3518 | um2 | layout | ci-eef11fc |
+
+The mux is not drawn yet, so the macro's total area is not given.
+
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
+high), fast (ff, 1.98 V, 85 C, resistors and capacitors low) and fs_hot (fs, 1.62 V, 85 C). The
+trim figures hold 40 fixed-seed mismatch samples of the mirror, the replica gate and the
+comparator at each of the first three corners and six at fs_hot, each trimmed at 1.8 V and 27 C
+with its code held. Wider crossings of the ranges are recorded in the project's note Crossings of the corners.
+
+## Curves
+
+The plots are drawn by `make plots` and `make model-record` from bench output. Each names its
+run and its netlists in its footnote.
+
+![Mirror output currents against the fuse node voltage at tt, slow and fast](mirror-current.png)
+
+![A read of the pattern 0xB26A at the slow corner](read-slow.png)
+
+![Normal threshold after trim over the mismatch samples, run ci-eef11fc](trimmed-threshold.png)
+
+![Model thresholds against the trim code at each corner, margins mapped](model-threshold-vs-code.png)
+
+![Trimmed normal threshold of 1,000 model parts at each corner](model-trimmed-spread.png)
