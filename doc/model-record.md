@@ -10,7 +10,7 @@ bench does, and reads its three thresholds at the corner with the margin codes m
 sequencer applies them.
 
 Every figure below comes from the model, in run `make model-record` at commit eef11fc
-(`tclsh model/record.tcl build/model_record`, 21 CPU minutes).
+(`tclsh model/record.tcl build/model_record`).
 
 ## Trimmed thresholds of 1,000 parts a corner
 
