@@ -11,7 +11,7 @@ DRAWN := sccm_mirror ref_leg strongarm
 GDS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout layout-png fixtures test check signoff read crossings flow noise plots model-record pending clean
+.PHONY: all build layout layout-png fixtures test check signoff read crossings flow noise offset plots model-record pending clean
 
 all: build
 
@@ -97,6 +97,10 @@ plots: build
 # trim code, and 1,000 model parts a corner trimmed from 40 mismatch samples; plots in doc/
 model-record: build
 	tclsh model/record.tcl build/model_record
+
+# the comparator's input offset, its sigma over 40 mismatch samples and its drift from the trim point
+offset: build
+	$(SIGNOFF) sim signoff/records/offset.toml strongarm_offset --samples 40 -j 3 --out build/offset
 
 # the comparator's input noise, an estimate from .noise, for the datasheet
 noise:

@@ -15,11 +15,11 @@ XRP inp gp 0 sky130_fd_pr__res_high_po_0p69 l=20
 XRN inn gn 0 sky130_fd_pr__res_high_po_0p69 l=20
 XCP 0 gp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 XCN 0 gn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-XT tail 0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XI1A dp gp tail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI1B dp gp tail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2A dn gn tail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2B dn gn tail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT tail 0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XI1A dp gp tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XI1B dp gp tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XI2A dn gn tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XI2B dn gn tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Vdp dp 0 dc 0.3
 Vdn dn 0 dc 0.3
 
@@ -27,7 +27,8 @@ Vdn dn 0 dc 0.3
 Bdiff diff 0 v = 1e6 * (i(Vdp) - i(Vdn))
 
 * ngspice has no periodic noise analysis. We integrate the stage's input-referred noise from
-* 100 kHz up to 1/(2 t) for an integration time t of 8 ns, the typical decision time, so the
+* 100 kHz up to 1/(2 t) for an integration time t of 8 ns, about the schematic's typical decision
+* time and shorter than the drawn one, which gives the wider band. The
 * figure is an estimate and is printed as one.
 .control
 set num_threads=1

@@ -18,20 +18,21 @@ XSIP strobe_b strobe vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 XSIN strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
-* Narrow and long on purpose, so it limits the current to 3 to 10 uA. The pair then
+* Narrow and long on purpose, so it limits the current to a few uA. The pair then
 * runs near 0.25 V of overdrive instead of 1 V, and its gain ahead of the latch
 * cuts the latch mismatch and the offset drift over supply and temperature by
-* more than half. The slow corner still decides 2 mV within 11 ns on the
-* schematic and 23 ns drawn, against 30 ns.
-XT tail strobe_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* more than half. 0.6 um wide rather than 0.5, which buys back 1 ns at slow for
+* the larger pair at no cost in offset.
+XT tail strobe_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * input pair, each half of a cross-coupled quad
-* 8 um2 a side. lvt leaves the pair on with com at 0.6 V and vdda at 1.62 V at
-* slow and cold.
-XI1A dp gp tail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI1B dp gp tail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2A dn gn tail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2B dn gn tail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 18 um2 a side, since lvt pfets match at 10.9 mV um against 5.9 for pfet_01v8 and
+* the pair's mismatch was most of the offset. lvt leaves the pair on with com at
+* 0.6 V and vdda at 1.62 V at slow and cold, where pfet_01v8 starves the tail.
+XI1A dp gp tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XI1B dp gp tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XI2A dn gn tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XI2B dn gn tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cross-coupled pmos
 * lvt, because four devices stack between the rails at 1.62 V
@@ -48,10 +49,12 @@ XLN2B outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * reset to vss while strobe is low
 * The pair drains are reset too, so no charge from the last decision is left.
-XRS1 outp strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRS2 outn strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRS3 dp strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRS4 dn strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.5 um long, because at 0.15 um their leakage at fast and 85 C, and its mismatch,
+* moved the offset by up to 6 mV away from the trim point.
+XRS1 outp strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS2 outn strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS3 dp strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS4 dn strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverters
 * one each, so both latch outputs carry the same load

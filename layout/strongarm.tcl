@@ -252,15 +252,23 @@ proc channel {name top names} {
   return [expr {$y + 0.8}]
 }
 
+# device sizes, as in cells/strongarm.spice
+set pair_w 6.0
+set pair_l 1.5
+set reset_l 0.5
+set tail_w 0.6
+set pair_x [expr {$pair_l / 2 + 0.715}]
+set pair_outer [expr {$pair_l + 0.86}]
+
 set bus_vss 0.0
 set y_res -13.245
 set y_cap -17.245
 set last [channel ch0 -26.6 {{gp gn} strobe_b}]
 set bus_vdda [expr {$last - 0.5}]
 set y_tail [expr {$bus_vdda - 1.715}]
-set y_a [expr {$y_tail - 1.715 - 2.835}]
-set y_b [expr {$y_a - 4.95}]
-set last [channel ch1 [expr {$y_b - 2.835 - 0.5}] {- gp dp dn gn}]
+set y_a [expr {$y_tail - 1.715 - $pair_w / 2 - 0.835}]
+set y_b [expr {$y_a - $pair_w - 0.95}]
+set last [channel ch1 [expr {$y_b - $pair_w / 2 - 0.835 - 0.5}] {- gp dp dn gn}]
 set last [channel ch2 [expr {$last - 0.8}] {- outp {dp dn} outn -}]
 set y_c [expr {$last - 0.5 - 1.335}]
 set y_d [expr {$y_c - 1.95}]
@@ -294,15 +302,15 @@ sideways
 select clear
 
 # tail, turned onto the centre line
-device XT sky130_fd_pr__pfet_01v8 0.5 2 0 $y_tail 1
+device XT sky130_fd_pr__pfet_01v8 $tail_w 2 0 $y_tail 1
 
 # input pair quad
 # Gates are contacted on the outer sides only, to leave room for the drains to cross between
 # the rows. Without one contact the generator puts the channel 0.18 um off the cell's centre.
-device XI1A sky130_fd_pr__pfet_01v8_lvt 4 1 -1.215 $y_a 0 {botc 0} 0.18
-device XI2A sky130_fd_pr__pfet_01v8_lvt 4 1 1.215 $y_a 0 {botc 0} 0.18
-device XI2B sky130_fd_pr__pfet_01v8_lvt 4 1 -1.215 $y_b 0 {topc 0} -0.18
-device XI1B sky130_fd_pr__pfet_01v8_lvt 4 1 1.215 $y_b 0 {topc 0} -0.18
+device XI1A sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l -$pair_x $y_a 0 {botc 0} 0.18
+device XI2A sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $pair_x $y_a 0 {botc 0} 0.18
+device XI2B sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l -$pair_x $y_b 0 {topc 0} -0.18
+device XI1B sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $pair_x $y_b 0 {topc 0} -0.18
 
 # latch quads
 # The nmos quad is the pmos quad upside down, so the B rows meet across the middle channel
@@ -323,10 +331,11 @@ set well [expr {$x_side + 1.055}]
 rect nwell -$well [expr {$y_d - 1.6}] $well [expr {$y_c + 1.6}]
 device XON1 sky130_fd_pr__nfet_01v8 0.42 0.15 -$x_side $y_e
 device XON2 sky130_fd_pr__nfet_01v8 0.42 0.15 $x_side $y_e
-device XRS3 sky130_fd_pr__nfet_01v8 0.42 0.15 [expr {-$x_side - 1.58}] $y_f
-device XRS1 sky130_fd_pr__nfet_01v8 0.42 0.15 -$x_side $y_f
-device XRS2 sky130_fd_pr__nfet_01v8 0.42 0.15 $x_side $y_f
-device XRS4 sky130_fd_pr__nfet_01v8 0.42 0.15 [expr {$x_side + 1.58}] $y_f
+set reset_pitch [expr {$reset_l + 1.43}]
+device XRS3 sky130_fd_pr__nfet_01v8 0.42 $reset_l [expr {-$x_side - $reset_pitch}] $y_f
+device XRS1 sky130_fd_pr__nfet_01v8 0.42 $reset_l -$x_side $y_f
+device XRS2 sky130_fd_pr__nfet_01v8 0.42 $reset_l $x_side $y_f
+device XRS4 sky130_fd_pr__nfet_01v8 0.42 $reset_l [expr {$x_side + $reset_pitch}] $y_f
 
 # SR latch, driver, strobe inverter pfets
 device XBP2 sky130_fd_pr__pfet_01v8 0.84 0.5 -3.685 $y_g
@@ -355,24 +364,26 @@ foreach {net side} {gp -1 gn 1} {
 
 # tail
 # The outer strips of the pair are joined just beside them, clear of the wide gate contacts.
-set tail_y [expr {$y_a + 2.9}]
+set tail_y [expr {$y_a + $pair_w / 2 + 0.9}]
+set tail_x [expr {$pair_outer + 0.3}]
+set half_w [expr {$pair_w / 2}]
 foreach side {-1 1} {
-  rect metal1 [expr {-2.16 * $side}] [expr {$y_b - 2.0}] [expr {-1.985 * $side}] $tail_y
+  rect metal1 [expr {-$tail_x * $side}] [expr {$y_b - $half_w}] [expr {-($pair_outer + 0.125) * $side}] $tail_y
   foreach y [list $y_a $y_b] {
-    rect metal1 [expr {-2.16 * $side}] [expr {$y - 2.0}] [expr {-1.86 * $side}] [expr {$y + 2.0}]
+    rect metal1 [expr {-$tail_x * $side}] [expr {$y - $half_w}] [expr {-$pair_outer * $side}] [expr {$y + $half_w}]
   }
 }
-rect metal1 -2.16 [expr {$tail_y - 0.15}] 2.16 [expr {$tail_y + 0.15}]
+rect metal1 -$tail_x [expr {$tail_y - 0.15}] $tail_x [expr {$tail_y + 0.15}]
 rect metal1 -0.15 $tail_y 0.15 [expr {$y_tail - 1.1}]
-rect locali -0.25 [expr {$y_tail + 1.145}] 0.25 [expr {$y_tail + 1.715}]
+rect locali [expr {-$tail_w / 2}] [expr {$y_tail + 1.145}] [expr {$tail_w / 2}] [expr {$y_tail + 1.715}]
 foreach side {-1 1} {
-  hook ch0 strobe_b [list [expr {0.57 * $side}] [expr {$y_tail + 0.6}]]
+  hook ch0 strobe_b [list [expr {($tail_w / 2 + 0.32) * $side}] [expr {$y_tail + 0.6}]]
 }
 
 # dp and dn crossings
 # The pair's drains and the pmos latch's sources cross between the rows of their quads. Each
 # net runs in m1 from its upper device and in m2 to its lower one, so both see the same layers.
-foreach middle [list [expr {$y_a - 2.475}] [expr {$y_c - 0.975}]] {
+foreach middle [list [expr {$y_a - ($pair_w + 0.95) / 2}] [expr {$y_c - 0.975}]] {
   foreach side {-1 1} {
     set x [expr {0.57 * $side}]
     set turn [expr {$middle - 0.18 * $side}]
@@ -429,7 +440,7 @@ hook ch5 outn [strip_point XLN2A 1 -1]
 # reset switches
 foreach {name side net} {XRS3 -1 dp XRS4 1 dn XRS1 -1 outp XRS2 1 outn} {
   hook ch5 $net [strip_point $name [expr {-$side}] -1]
-  hook ch5 strobe_b [gate_point $name -1 [expr {0.56 * $side}]]
+  hook ch5 strobe_b [gate_point $name -1 [expr {$reset_l < 0.3 ? 0.56 * $side : 0}]]
   tie $name $side
 }
 
@@ -529,9 +540,9 @@ foreach x {-0.6 0 0.6} {mcon $x $bus_vdda}
 
 # latch quad rings
 foreach side {-1 1} {
-  foreach y [list $y_d $y_e $y_f] {
+  foreach y [list $y_d $y_e $y_f] half [list 0.79 0.79 [field XRS1 half]] {
     set inner [expr {1.93 * $side}]
-    set outer [expr {($x_side - 0.79) * $side}]
+    set outer [expr {($x_side - $half) * $side}]
     mcon $inner $y
     mcon $outer $y
     rect metal1 $inner [expr {$y - 0.145}] $outer [expr {$y + 0.145}]
