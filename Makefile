@@ -100,7 +100,7 @@ model-record: build
 
 # the comparator's input offset, its sigma over 40 mismatch samples and its drift from the trim point
 offset: build
-	$(SIGNOFF) sim signoff/records/offset.toml strongarm_offset --samples 40 -j 3 --out build/offset
+	$(SIGNOFF) sim signoff/records/offset.toml strongarm_offset --corner tt,slow,fast,fs_hot --samples 40 -j 3 --out build/offset
 
 # the comparator's input noise, an estimate from .noise, for the datasheet
 noise:

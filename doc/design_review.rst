@@ -200,11 +200,15 @@ stands in ``signoff/pending``.
        kick leaves ``com`` at 0.74 V, well inside the supply.
      - read bench waveform at slow (``make plots``)
    * - Y8
-     - The comparator's offset sigma is 6.3 mV on the schematic and 7.1 to 7.5 mV extracted, against
-       the 5 mV of the threshold budget. A 3-sigma offset then takes 15% of the 150 mV threshold,
-       which with the res_high_po corners comes near the end of the trim range (-31% to +36%).
-     - minor
-     - No change. Every sample and every model part trimmed inside the range, and the trimmed
-       threshold does not depend on the offset.
-     - ``threshold_trimmed`` (40 samples a corner); the model record (1,000 parts a corner, none
-       unbracketed)
+     - The comparator's offset sigma was 5.5 to 6.2 mV on the schematic and 7.1 to 7.5 mV in the
+       whole core extracted, against the 5 mV of the threshold budget. The low margin tap keeps
+       half of the offset's correction, so the largest-offset samples read past 20% there, and a
+       3-sigma offset came near the end of the trim range. The reset switches at 0.15 um also
+       moved the offset by up to 6 mV between the trim point and fast, through unequal leakage.
+     - serious
+     - The lvt input pair is 18 um2 a side (6/1.5, two a side), the reset switches are 0.5 um
+       long and the tail 0.6/2. The offset sigma is 3.4 to 3.9 mV on the schematic and 3.6 to
+       4.1 mV extracted, and its drift from the trim point 0.7 mV at most. The drawn comparator
+       decides 2 mV in 24.2 ns at slow, against 30 ns.
+     - offset record (``make offset``, 40 samples a corner); ``decision_time`` of the comparator's
+       configuration; ``margin_low_trimmed`` (stretch)
