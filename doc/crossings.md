@@ -17,7 +17,7 @@ mirror, the reference leg and the comparator extracted from their layouts.
 
 ## Runs
 
-All runs were made at commit ca4b087 by the two commands of `make crossings`, once as they stand
+The first runs were made at commit ca4b087 by the two commands of `make crossings`, once as they stand
 (drawn blocks extracted, capacitance only, the mux and the wires between blocks as schematic with
 estimated loads) and once with `--schematic`. The trim bench ran six mismatch samples at each
 crossing, each trimmed at 1.8 V and 27 C with the code held. The other benches ran the nominal
@@ -29,6 +29,10 @@ sample.
 | crossings-extracted-trim | `signoff sim signoff/crossings/crossings.toml trim --corner CROSSINGS --samples 6` |
 | crossings-schematic-blocks | the first, with `--schematic` |
 | crossings-schematic-trim | the second, with `--schematic` |
+
+The comparator was resized afterwards to cut its offset. Both commands ran again on the extracted
+blocks at commit 88b7714 (runs crossings-resized-blocks and crossings-resized-trim), and their
+figures are in the last section.
 
 ## Read, mirror and power-down
 
@@ -91,3 +95,36 @@ The fs, 1.62 V, 85 C crossing, where the comparator is slowest near the low tap,
 main configuration as the corner `fs_hot`. It holds the trimmed normal threshold at six samples
 as a binding project row and the low margin as a stretch row, and every row without corners of
 its own runs there too. No other crossing needed a mend or a row.
+
+## After the comparator's resize
+
+At commit 88b7714 the comparator's input pair is 18 um2 a side and its reset switches 0.5 um long,
+which cut its offset sigma from about 7 mV to about 4 mV, and the sequencer maps the trim code per
+margin. Every read was still correct at all six crossings, and every block figure stayed within
+its limit.
+
+| crossing | bit errors | read current (uA) | wake current error (%) | current after done (uA) | mirror error (%) | iref (V) | power-down current (uA) |
+|---|---|---|---|---|---|---|---|
+| ss_1v98_m40 | 0 | 96.9 | -0.16 | 0.0009 | 0.350 | 0.875 | 0.0006 |
+| ff_1v62_85 | 0 | 98.2 | -0.11 | 0.017 | 0.305 | 0.740 | 0.014 |
+| sf_1v62_m40 | 0 | 93.2 | -0.08 | 0.0007 | 0.416 | 0.483 | 0.0004 |
+| fs_hot | 0 | 97.8 | -0.13 | 0.047 | 0.294 | 0.742 | 0.045 |
+| ff_rchigh_1v98_85 | 0 | 101.6 | -0.07 | 0.018 | 0.271 | 1.079 | 0.015 |
+| ss_rclow_1v62_m40 | 0 | 93.6 | -0.28 | 0.0007 | 0.403 | 0.523 | 0.0004 |
+
+Wake to done was 4.95 us everywhere. The trim figures below are over the same six samples, with
+the margin codes mapped as the sequencer applies them.
+
+| crossing | trimmed normal (%) | untrimmed normal (%) | low margin (%) | high margin (%) | codes |
+|---|---|---|---|---|---|
+| ss_1v98_m40 | -3.23 to +0.35 | -4.52 to +1.32 | -3.05 to +3.68 | -5.07 to +2.30 | 6 to 8 |
+| ff_1v62_85 | -0.03 to +3.88 | -0.79 to +5.68 | -1.17 to +5.68 | -0.98 to +5.88 | 6 to 8 |
+| sf_1v62_m40 | -3.23 to +0.35 | -4.71 to +1.13 | -3.05 to +3.28 | -4.89 to +2.49 | 6 to 8 |
+| fs_hot | -0.22 to +3.68 | -0.98 to +5.68 | -1.36 to +6.49 | -1.17 to +5.48 | 6 to 8 |
+| ff_rchigh_1v98_85 | +0.74 to +4.27 | +13.23 to +19.24 | -3.42 to +4.07 | -0.22 to +5.28 | 4 to 5 |
+| ss_rclow_1v62_m40 | -3.97 to -0.79 | -18.56 to -12.41 | -7.58 to +7.31 | -3.42 to -0.03 | 10 to 11 |
+
+The margin taps no longer carry the sheet shift: with resistors high the low margin now reads
+-3.4% to +4.1% where it had read down to -13.2% extracted (-19.5% on the schematic), and with
+resistors low -7.6% to +7.3% where it had read up to +16.8% extracted. The untrimmed spread over the six samples is back to about 2%, as on the schematic
+before.

@@ -140,87 +140,91 @@ of the high code) is worked out in the project's note Margin threshold budget.
 
 ## Electrical characteristics
 
-Every figure names its run. Run ci-eef11fc is `.ci/run` on a clean clone of commit eef11fc,
+Every figure names its run. Run ci-88b7714 is `.ci/run` on a clean clone of commit 88b7714,
 whose `signoff run` of the main configuration ended in SIGNOFF PASS. "Extracted" means the
 mirror, the reference leg and the comparator extracted from their layouts (capacitance only),
-with the mux and the wires between blocks as schematic with estimated loads. The model record
-is `make model-record` at eef11fc, and the noise estimate `make noise` at eef11fc.
+with the mux and the wires between blocks as schematic with estimated loads. The model record is
+`make model-record`, the offset record `make offset` (tt, slow and fast) and the noise estimate
+`make noise`, each at 88b7714.
+
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
+high), fast (ff, 1.98 V, 85 C, resistors and capacitors low) and fs_hot (fs, 1.62 V, 85 C). The
+trim figures hold 40 fixed-seed mismatch samples of the mirror, the replica gate and the
+comparator at each of the first three corners and six at fs_hot, each trimmed at 1.8 V and 27 C
+with its code held. Wider crossings of the ranges are recorded in the project's note Crossings of
+the corners.
 
 ### Threshold
 
 | parameter | condition | min | max | unit | from | run |
 |---|---|---|---|---|---|---|
-| normal threshold after trim, error from 3 kOhm | tt, slow, fast, 40 samples each | -4.34 | +4.27 | % | extracted | ci-eef11fc |
-| normal threshold after trim | fs_hot, 6 samples | +0.35 | +3.48 | % | extracted | ci-eef11fc |
-| normal threshold before trim (code 0111) | tt, slow, fast, 40 samples each | -19.02 | +22.01 | % | extracted | ci-eef11fc |
-| low margin threshold after trim, error from 1.5 kOhm | tt, slow, fast, 40 samples each | -11.73 | +20.39 | % | extracted | ci-eef11fc |
-| low margin threshold after trim | fs_hot, 6 samples | -1.36 | +17.65 | % | extracted | ci-eef11fc |
-| high margin threshold after trim, error from 6 kOhm | tt, slow, fast, 40 samples each | -5.07 | +4.47 | % | extracted | ci-eef11fc |
-| normal threshold after trim | 1,000 parts at each of tt, slow, fast, fs_hot | -4.87 | +5.49 | % | model | model record |
-| low margin threshold after trim | 1,000 parts at each corner | -19.27 | +23.41 | % | model | model record |
-| high margin threshold after trim | 1,000 parts at each corner | -8.57 | +9.79 | % | model | model record |
-| model threshold against the transistors' | tt, slow, fast, fs_hot, nominal part | -0.072 | -0.024 | % | model and extracted | ci-eef11fc |
+| normal threshold after trim, error from 3 kOhm | tt, slow, fast, 40 samples each | -4.34 | +3.68 | % | extracted | ci-88b7714 |
+| normal threshold after trim | fs_hot, 6 samples | -0.22 | +3.68 | % | extracted | ci-88b7714 |
+| normal threshold before trim (code 0111) | tt, slow, fast, 40 samples each | -17.3 | +16.08 | % | extracted | ci-88b7714 |
+| low margin threshold after trim, error from 1.5 kOhm | tt, slow, fast, 40 samples each | -9.68 | +11.29 | % | extracted | ci-88b7714 |
+| low margin threshold after trim | fs_hot, 6 samples | -1.36 | +6.49 | % | extracted | ci-88b7714 |
+| high margin threshold after trim, error from 6 kOhm | tt, slow, fast, 40 samples each | -4.71 | +4.67 | % | extracted | ci-88b7714 |
+| normal threshold after trim | 1,000 parts at each of tt, slow, fast, fs_hot | -4.61 | +4.73 | % | model | model record |
+| low margin threshold after trim | 1,000 parts at each corner | -12.88 | +17.84 | % | model | model record |
+| high margin threshold after trim | 1,000 parts at each corner | -5.74 | +6.79 | % | model | model record |
+| model threshold against the transistors' | tt, slow, fast, fs_hot, nominal part | -0.072 | -0.012 | % | model and extracted | ci-88b7714 |
 
-The low margin misses the 20% of the specification's stretch row at fast sample 5 (+20.39%) and,
-in the model record, in 9 of 1,000 parts at fast and 1 at fs_hot. The cause is the comparator
-offset, which the low tap carries at half its correction, and the half unit of rounding of the
-map (see the project's note Margin threshold budget).
+The low margin keeps the widest spread, because it carries half of the comparator offset's
+correction and up to half a unit of rounding (see the project's note Margin threshold budget).
 
 ### Read and timing
 
 | parameter | condition | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|
-| bit errors, pattern 0xB26A with intact fuses of 1 and 1.5 kOhm and blown fuses of 6 and 10 kOhm | tt, slow, fast, fs_hot | 0 | 0 | bits | extracted | ci-eef11fc |
-| `pd` falling to `done` | tt, slow, fast, fs_hot | 4.95 | 4.95 | us | extracted | ci-eef11fc |
-| bias wake, mirror within 1% of its settled current | tt, slow, fast, fs_hot | 366 to 392 | 392 | ns | extracted | ci-eef11fc, model bench |
-| reference leg current at bit 0 against bit 15 | tt, slow, fast, fs_hot | +0.04 to +0.18 | +0.18 | % | extracted | ci-eef11fc |
-| fuse node settling to 0.3%, 1 to 3 kOhm step | tt, slow, fast, fs_hot | 55 to 58 | 58 | ns | extracted | ci-eef11fc, model bench |
-| comparator decision, 2 mV input | tt, slow, fast | 14.3 | 22.4 (slow) | ns | extracted | ci-eef11fc, strongarm configuration |
+| bit errors, pattern 0xB26A with intact fuses of 1 and 1.5 kOhm and blown fuses of 6 and 10 kOhm | tt, slow, fast, fs_hot | 0 | 0 | bits | extracted | ci-88b7714 |
+| `pd` falling to `done` | tt, slow, fast, fs_hot | 4.95 | 4.95 | us | extracted | ci-88b7714 |
+| bias wake, mirror within 1% of its settled current | tt, slow, fast, fs_hot | 366 to 392 | 392 | ns | extracted | ci-88b7714, model bench |
+| reference leg current at bit 0 against bit 15 | tt, slow, fast, fs_hot | -0.19 to -0.05 | | % | extracted | ci-88b7714 |
+| fuse node settling to 0.3%, 1 to 3 kOhm step | tt, slow, fast, fs_hot | 55 to 59 | 59 | ns | extracted | ci-88b7714, model bench |
+| comparator decision, 2 mV input | tt, slow, fast, fs_hot | 16.0 (tt) | 28.0 (fs_hot) | ns | extracted | ci-76e7092, strongarm configuration |
+
+The comparator decides within its strobe cycle (100 ns) with room at every corner, and the
+sequencer captures `cmp` only at the end of that cycle.
 
 ### Supply and bias
 
 | parameter | condition | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| average vdda current during a read | tt | | 96.7 | | uA | extracted | ci-eef11fc |
-| average vdda current during a read | slow, fast, fs_hot | 93.2 | | 100.3 | uA | extracted | ci-eef11fc |
-| vdda current in power-down | fast (1.98 V, 85 C) | | | 0.015 | uA | extracted | ci-eef11fc |
-| vdda current in power-down | fs, 1.62 V, 85 C | | | 0.046 | uA | extracted | crossings-extracted-blocks |
-| vdda current 0.5 to 1 us after `done` | tt, slow, fast, fs_hot | | | 0.047 | uA | extracted | ci-eef11fc |
-| mirror output current change, fuse node 0 to 0.6 V | tt, slow, fast, fs_hot | | | 0.40 | % | extracted | ci-eef11fc |
-| `iref` pin voltage at 10 uA | tt, slow, fast, fs_hot | 0.523 | | | V | extracted | ci-eef11fc |
+| average vdda current during a read | tt | | 97.3 | | uA | extracted | ci-88b7714 |
+| average vdda current during a read | slow, fast, fs_hot | 93.5 | | 101.7 | uA | extracted | ci-88b7714 |
+| vdda current in power-down | fast (1.98 V, 85 C) | | | 0.015 | uA | extracted | ci-88b7714 |
+| vdda current in power-down | fs, 1.62 V, 85 C | | | 0.045 | uA | extracted | crossings record, after the comparator's resize |
+| vdda current 0.5 to 1 us after `done` | tt, slow, fast, fs_hot | | | 0.047 | uA | extracted | ci-88b7714 |
+| mirror output current change, fuse node 0 to 0.6 V | tt, slow, fast, fs_hot | | | 0.40 | % | extracted | ci-88b7714 |
+| `iref` pin voltage at 10 uA | tt, slow, fast, fs_hot | 0.523 | | | V | extracted | ci-88b7714 |
 | mirror ratio, fuse over reference output, sigma | 40 samples at each corner | | 0.64 to 1.07 | | % | extracted | model record |
 
 ### Comparator
 
 | parameter | condition | typ | unit | from | run |
 |---|---|---|---|---|---|
-| input offset, nominal part | tt, slow, fast, fs_hot | 0.26 to 0.52 | mV | extracted | ci-eef11fc, model bench |
-| input offset, sigma over 40 samples | tt, slow, fast, fs_hot | 7.1 to 7.5 | mV | extracted | model record |
-| input-referred noise, 100 kHz to 62.5 MHz (estimate from .noise) | tt, slow, fast | 0.33 to 0.37 | mV rms | schematic input stage | make noise |
-| input-referred noise density at 1 MHz (estimate from .noise) | tt, slow, fast | 31 to 33 | nV/rtHz | schematic input stage | make noise |
+| input offset, nominal part | tt, slow, fast, fs_hot | 0.24 to 0.51 | mV | extracted | ci-88b7714, model bench |
+| input offset, sigma over 40 samples | tt, slow, fast | 3.6 to 4.1 | mV | extracted | offset record |
+| offset drift from 1.8 V and 27 C, sigma over 40 samples | slow, fast | 0.60 to 0.68 | mV | extracted | offset record |
+| input-referred noise, 100 kHz to 62.5 MHz (estimate from .noise) | tt, slow, fast | 0.33 to 0.37 | mV rms | schematic input stage | noise estimate |
+| input-referred noise density at 1 MHz (estimate from .noise) | tt, slow, fast | 30 to 33 | nV/rtHz | schematic input stage | noise estimate |
 
 ngspice has no periodic noise analysis. The noise figure is the input stage's small-signal noise
-at its integrating point (drains held at 0.3 V), integrated up to 1/(2t) for the typical decision
-time t of 8 ns, so it is an estimate. At 0.35 mV rms it is small against the 6.8 mV of one trim
-step at the normal tap.
+at its integrating point (drains held at 0.3 V), integrated up to 1/(2t) for an integration time t
+of 8 ns, so it is an estimate. At 0.35 mV rms it is small against the 6.8 mV of one trim step at
+the normal tap.
 
 ### Sequencer and area
 
 | parameter | condition | figure | unit | from | run |
 |---|---|---|---|---|---|
-| worst setup slack, 10 MHz, 5% derate | slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) | 35.7 and 38.4 | ns | OpenROAD flow | ci-eef11fc |
-| worst hold slack | slow and fast | 0.433 and 0.117 | ns | OpenROAD flow | ci-eef11fc |
-| router violations | | 0 | | OpenROAD flow | ci-eef11fc |
-| sequencer die | sky130_fd_sc_hd | 111.5 x 111.5 | um | OpenROAD flow | ci-eef11fc |
-| drawn blocks | mirror, reference leg, comparator | 2901, 10016, 3518 | um2 | layout | ci-eef11fc |
+| worst setup slack, 10 MHz, 5% derate | slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) | 35.7 and 38.4 | ns | OpenROAD flow | ci-88b7714 |
+| worst hold slack | slow and fast | 0.433 and 0.117 | ns | OpenROAD flow | ci-88b7714 |
+| router violations | | 0 | | OpenROAD flow | ci-88b7714 |
+| sequencer die | sky130_fd_sc_hd | 111.5 x 111.5 | um | OpenROAD flow | ci-88b7714 |
+| drawn blocks | mirror, reference leg, comparator | 2901, 10016, 3696 | um2 | layout | ci-88b7714 |
 
 The mux is not drawn yet, so the macro's total area is not given.
-
-The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
-high), fast (ff, 1.98 V, 85 C, resistors and capacitors low) and fs_hot (fs, 1.62 V, 85 C). The
-trim figures hold 40 fixed-seed mismatch samples of the mirror, the replica gate and the
-comparator at each of the first three corners and six at fs_hot, each trimmed at 1.8 V and 27 C
-with its code held. Wider crossings of the ranges are recorded in the project's note Crossings of the corners.
 
 ## Curves
 
@@ -231,7 +235,7 @@ run and its netlists in its footnote.
 
 ![A read of the pattern 0xB26A at the slow corner](read-slow.png)
 
-![Normal threshold after trim over the mismatch samples, run ci-eef11fc](trimmed-threshold.png)
+![Normal threshold after trim over the mismatch samples, run ci-88b7714](trimmed-threshold.png)
 
 ![Model thresholds against the trim code at each corner, margins mapped](model-threshold-vs-code.png)
 
