@@ -2,6 +2,7 @@
 # Model bench: core model parameters from block runs, and the model's threshold against the transistors'
 
 set root [pwd]
+source [file join $root benches lib environment.tcl]
 source [file join $root benches lib trim_search.tcl]
 source [file join $root benches lib spice_session.tcl]
 source [file join $root benches lib strobe_decision.tcl]
@@ -9,13 +10,6 @@ source [file join $root benches lib model_parameters.tcl]
 source [file join $root benches lib model_decks.tcl]
 source [file join $root benches lib model_session.tcl]
 source [file join $root model lib model_blocks.tcl]
-
-proc environment {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "$name is not set"
-  }
-  return $::env($name)
-}
 
 set header  [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]

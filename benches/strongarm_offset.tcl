@@ -2,16 +2,10 @@
 # Comparator input offset, at 1.8 V and 27 C and at the corner, for one mismatch sample
 
 set root [pwd]
+source [file join $root benches lib environment.tcl]
 source [file join $root benches lib spice_session.tcl]
 source [file join $root benches lib strobe_decision.tcl]
 source [file join $root benches lib strongarm_offset.tcl]
-
-proc environment {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "$name is not set"
-  }
-  return $::env($name)
-}
 
 set header  [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]

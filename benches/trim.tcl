@@ -3,17 +3,11 @@
 # and mapped per margin as the sequencer applies it
 
 set root [pwd]
+source [file join $root benches lib environment.tcl]
 source [file join $root benches lib trim_search.tcl]
 source [file join $root benches lib spice_session.tcl]
 source [file join $root benches lib strobe_decision.tcl]
 source [file join $root benches lib trim_map.tcl]
-
-proc environment {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "$name is not set"
-  }
-  return $::env($name)
-}
 
 set header  [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]

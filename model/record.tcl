@@ -2,6 +2,7 @@
 # Model record: the core model's thresholds against trim code, and trimmed spreads from mismatch
 
 set root [pwd]
+source [file join $root benches lib environment.tcl]
 source [file join $root benches lib trim_search.tcl]
 source [file join $root benches lib trim_map.tcl]
 source [file join $root benches lib spice_session.tcl]
@@ -28,13 +29,6 @@ set model_samples 1000
 set draw_seed 1
 set terms {mirror_ratio offset_low_mv offset_normal_mv offset_high_mv low_tap_ratio high_tap_ratio}
 set cells {sccm_mirror fuse_mux ref_leg strongarm}
-
-proc environment {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "$name is not set"
-  }
-  return $::env($name)
-}
 
 # Block runs under signoff
 
