@@ -6,6 +6,7 @@ source [file join $root benches lib environment.tcl]
 source [file join $root benches lib trim_search.tcl]
 source [file join $root benches lib spice_session.tcl]
 source [file join $root benches lib strobe_decision.tcl]
+source [file join $root benches lib trim_core.tcl]
 source [file join $root benches lib model_parameters.tcl]
 source [file join $root benches lib model_decks.tcl]
 source [file join $root benches lib model_session.tcl]
@@ -27,50 +28,6 @@ set bracket {0.6 1.6}
 set trim_vdd 1.8
 set trim_temp 27
 
-# Transistors: the core on the trim fixture, driven as the trim bench drives it
-proc core_conditions {session volts celsius} {
-  global core_selected core_supply
-  set core_supply $volts
-  foreach source [concat {vdda vccd vbias} $core_selected] {
-    spice $session "alter $source dc = $volts"
-  }
-  spice $session "alter @vstrobe\[pulse\] = \[ 0 $volts 2n 0.5n 0.5n 100n 200n \]"
-  spice $session "option temp = $celsius"
-}
-
-proc core_select {session channel margin code} {
-  global core_selected core_supply
-  foreach source $core_selected {
-    spice $session "alter $source dc = 0"
-  }
-  set core_selected [list $channel [dict get {low vmargin_sel0 normal vmargin_sel1 high vmargin_sel2} $margin] vtrim_sel$code]
-  foreach source $core_selected {
-    spice $session "alter $source dc = $core_supply"
-  }
-}
-
-proc core_read {session resistor ohms} {
-  global core_supply capture_ns
-  spice $session "alter $resistor = $ohms"
-  set nodes [dict create setp_b v(xcore.xcomparator.setp_b) setn_b v(xcore.xcomparator.setn_b) cmp v(cmp)]
-  if {[catch {strobe_decision::read $session $nodes $core_supply 0.1n $capture_ns} decision]} {
-    error "$resistor = $ohms Ohm: $decision"
-  }
-  return $decision
-}
-
-proc core_code_read {session code} {
-  core_select $session vsel16 normal $code
-  return [core_read $session rcal $::calibration_ohm]
-}
-
-proc core_threshold {session code} {
-  global bracket resolution_pct
-  core_select $session vsel0 normal $code
-  return [trim_search::threshold [list core_read $session rfuse0] \
-    [expr {[lindex $bracket 0] * 3000.0}] [expr {[lindex $bracket 1] * 3000.0}] $resolution_pct]
-}
-
 # Model: the same searches on the core model in Icarus
 proc model_code_read {console code} {
   return [model_session::read $console 16 normal $code $::calibration_ohm]
@@ -88,39 +45,16 @@ set status [catch {
   set figures [dict create]
 
   # block runs at the trim conditions and at the corner
-  set deck [file join $folder model_blocks.sp]
-  model_decks::write $deck "noofuse model bench blocks" $header $netlist [model_decks::blocks]
-  set blocks [spice_session::open_deck $deck [file join $folder model_blocks.log]]
-  lappend sessions $blocks
-  spice $blocks "set num_threads=1"
-  spice $blocks "save i(vfuse) v(com) i(vref) v(sense)"
-
-  set deck [file join $folder model_transient.sp]
-  model_decks::write $deck "noofuse model bench wake and settle" $header $netlist [model_decks::transient]
-  set transient [spice_session::open_deck $deck [file join $folder model_transient.log]]
-  lappend sessions $transient
-  spice $transient "set num_threads=1"
-  spice $transient "save i(vwake_ref) v(com)"
-
-  set deck [file join $folder model_comparator.sp]
-  model_decks::write $deck "noofuse model bench comparator" $header $netlist [model_decks::comparator]
-  set comparator [spice_session::open_deck $deck [file join $folder model_comparator.log]]
-  lappend sessions $comparator
-  spice $comparator "set num_threads=1"
-
-  # At a corner that is the trim condition itself, one set of block runs serves both.
-  set trim_parameters [block_parameters $blocks $transient $comparator $trim_vdd $trim_temp]
-  if {$vdd == $trim_vdd && $temp == $trim_temp} {
-    set corner_parameters $trim_parameters
-  } else {
-    set corner_parameters [block_parameters $blocks $transient $comparator $vdd $temp]
-  }
+  set blocks [open_block_deck $folder model_blocks "noofuse model bench blocks" \
+    [model_decks::blocks] "i(vfuse) v(com) i(vref) v(sense)"]
+  set transient [open_block_deck $folder model_transient "noofuse model bench wake and settle" \
+    [model_decks::transient] "i(vwake_ref) v(com)"]
+  set comparator [open_block_deck $folder model_comparator "noofuse model bench comparator" \
+    [model_decks::comparator] ""]
+  set corner_parameters [model_parameter_files $folder $blocks $transient $comparator \
+    $corner $vdd $temp benches/model.tcl]
   set trim_file [file join $folder model_trim.txt]
   set corner_file [file join $folder model_corner.txt]
-  model_parameters::write_file $trim_file $trim_parameters \
-    "core model parameters, block runs of benches/model.tcl at $corner process, $trim_vdd V and $trim_temp C"
-  model_parameters::write_file $corner_file $corner_parameters \
-    "core model parameters, block runs of benches/model.tcl at $corner, $vdd V and $temp C"
 
   dict set figures mirror_ratio \
     [expr {[dict get $corner_parameters fuse_current_ua] / [dict get $corner_parameters reference_current_ua]}]
@@ -131,19 +65,16 @@ set status [catch {
   # A part that the trim can't bracket is no simulation failure: its block figures are still
   # printed, and the threshold rows fail for want of a figure.
   set search_status [catch {
-    # transistors
+    # transistors, as the trim bench trims them
     set deck [file join $folder model_core.sp]
-    model_decks::write $deck "noofuse model bench core" $header $netlist [join [list \
-      ".include [file join $root cells noofuse_core.spice]" \
-      ".include [file join $root benches trim_fixture.spi]"] \n]
+    trim_core::write_deck $deck "noofuse model bench core" $root $header $netlist
     set core [spice_session::open_deck $deck [file join $folder model_core.log]]
     lappend sessions $core
     spice $core "set num_threads=1"
-    set core_selected {}
-    core_conditions $core $trim_vdd $trim_temp
-    set code [trim_search::calibrate [list core_code_read $core]]
-    core_conditions $core $vdd $temp
-    set transistor_ohm [core_threshold $core $code]
+    trim_core::conditions $core $trim_vdd $trim_temp
+    set code [trim_search::calibrate [list trim_core::code_read $core $calibration_ohm]]
+    trim_core::conditions $core $vdd $temp
+    set transistor_ohm [trim_core::threshold $core normal $code 3000.0 $bracket $resolution_pct]
 
     # model
     set console [model_session::open_console [model_session::compile $root $folder] [file join $folder model_console.log]]

@@ -2,13 +2,13 @@
 # Sequencer bench: the self-checking bench around the core model, and the reset test
 
 set root [pwd]
+source [file join $root benches lib environment.tcl]
 source [file join $root benches lib sequencer_report.tcl]
 
-if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-  puts stderr "SIGNOFF_DIR is not set"
+if {[catch {environment SIGNOFF_DIR} folder]} {
+  puts stderr $folder
   exit 1
 }
-set folder $env(SIGNOFF_DIR)
 file mkdir $folder
 
 set rtl [list [file join $root rtl noofuse_pkg.sv] [file join $root rtl noofuse_seq.sv]]

@@ -440,7 +440,7 @@ hook ch5 outn [strip_point XLN2A 1 -1]
 # reset switches
 foreach {name side net} {XRS3 -1 dp XRS4 1 dn XRS1 -1 outp XRS2 1 outn} {
   hook ch5 $net [strip_point $name [expr {-$side}] -1]
-  hook ch5 strobe_b [gate_point $name -1 [expr {$reset_l < 0.3 ? 0.56 * $side : 0}]]
+  hook ch5 strobe_b [gate_point $name -1 0]
   tie $name $side
 }
 

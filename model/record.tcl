@@ -32,19 +32,6 @@ set cells {sccm_mirror fuse_mux ref_leg strongarm}
 
 # Block runs under signoff
 
-proc open_block_deck {folder name title body saves} {
-  global header netlist
-  set deck [file join $folder $name.sp]
-  model_decks::write $deck $title $header $netlist $body
-  set session [spice_session::open_deck $deck [file join $folder $name.log]]
-  lappend ::sessions $session
-  spice $session "set num_threads=1"
-  if {$saves ne ""} {
-    spice $session "save $saves"
-  }
-  return $session
-}
-
 # Mismatch terms at one condition: mirror ratio, offsets, and the low and high taps over the normal one
 proc block_terms {blocks comparator volts celsius} {
   global comparator_levels
@@ -90,10 +77,8 @@ proc block_runs {mode} {
   if {$mode eq "blocks"} {
     set transient [open_block_deck $folder model_transient "noofuse model record wake and settle" \
       [model_decks::transient] "i(vwake_ref) v(com)"]
-    set trim [block_parameters $blocks $transient $comparator $trim_vdd $trim_temp]
-    set figures [expr {$same ? $trim : [block_parameters $blocks $transient $comparator $vdd $temp]}]
-    model_parameters::write_file [file join $folder model_trim.txt] $trim "core model parameters, $trim_comment"
-    model_parameters::write_file [file join $folder model_corner.txt] $figures "core model parameters, $corner_comment"
+    set figures [model_parameter_files $folder $blocks $transient $comparator $corner $vdd $temp \
+      model/record.tcl]
     dict set figures mirror_ratio \
       [expr {[dict get $figures fuse_current_ua] / [dict get $figures reference_current_ua]}]
   } else {

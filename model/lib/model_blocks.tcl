@@ -33,6 +33,20 @@ proc scalar {session expression} {
   return [dict get [scalars $session "print model_value" model_value] model_value]
 }
 
+# One block deck in its own session, listed in ::sessions so that the caller closes it
+proc open_block_deck {folder name title body saves} {
+  global header netlist
+  set deck [file join $folder $name.sp]
+  model_decks::write $deck $title $header $netlist $body
+  set session [spice_session::open_deck $deck [file join $folder $name.log]]
+  lappend ::sessions $session
+  spice $session "set num_threads=1"
+  if {$saves ne ""} {
+    spice $session "save $saves"
+  }
+  return $session
+}
+
 # Supplies, temperature and the sources that follow the supply
 proc block_conditions {session volts celsius} {
   foreach source {vdda vccd vbias} {
@@ -194,4 +208,21 @@ proc block_parameters {blocks transient comparator volts celsius} {
   dict set parameters decision_ns [decision_time $comparator $volts [dict get $comparator_levels normal] \
     [dict get $parameters offset_normal_mv]]
   return $parameters
+}
+
+# The model's parameter files at the trim point and at the corner, model_trim.txt and
+# model_corner.txt in folder. Where the corner is the trim point, one set of runs serves both.
+proc model_parameter_files {folder blocks transient comparator corner volts celsius source} {
+  global trim_vdd trim_temp
+  set trim [block_parameters $blocks $transient $comparator $trim_vdd $trim_temp]
+  if {$volts == $trim_vdd && $celsius == $trim_temp} {
+    set at_corner $trim
+  } else {
+    set at_corner [block_parameters $blocks $transient $comparator $volts $celsius]
+  }
+  model_parameters::write_file [file join $folder model_trim.txt] $trim \
+    "core model parameters, block runs of $source at $corner process, $trim_vdd V and $trim_temp C"
+  model_parameters::write_file [file join $folder model_corner.txt] $at_corner \
+    "core model parameters, block runs of $source at $corner, $volts V and $celsius C"
+  return $at_corner
 }
