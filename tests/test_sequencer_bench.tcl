@@ -42,7 +42,8 @@ proc run_sequencer_bench {model_bench} {
   set scratch [file join $::root build tests sequencer_bench [file rootname $model_bench]]
   file delete -force $scratch
   foreach path {rtl/noofuse_pkg.sv rtl/noofuse_seq.sv model/noofuse_core_model.sv
-                tb/noofuse_seq_reset_tb.sv benches/sequencer.tcl benches/lib/sequencer_report.tcl} {
+                tb/noofuse_seq_reset_tb.sv benches/sequencer.tcl benches/lib/sequencer_report.tcl
+                benches/lib/environment.tcl} {
     file mkdir [file join $scratch [file dirname $path]]
     file copy [file join $::root $path] [file join $scratch $path]
   }
