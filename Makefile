@@ -11,7 +11,7 @@ DRAWN := sccm_mirror ref_leg strongarm
 GDS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout layout-png fixtures test check signoff read crossings flow noise offset plots model-record pending clean
+.PHONY: all build layout layout-png fixtures test check signoff read crossings flow noise offset plots model-record pending clean ref-leg-wiring
 
 all: build
 
@@ -112,3 +112,9 @@ flow:
 
 clean:
 	rm -rf build
+
+# the reference leg's normal tap against trim code, extracted with capacitance only and with
+# resistance too, and the drop on its vss bus; outside CI, recorded in doc/
+ref-leg-wiring: build
+	$(SIGNOFF) sim signoff/records/ref_leg_wiring.toml ref_leg_wiring --corner tt,slow,fast --out build/wiring/c
+	$(SIGNOFF) sim signoff/records/ref_leg_rc.toml ref_leg_wiring --corner tt,slow,fast --out build/wiring/rc
