@@ -7,9 +7,11 @@ source [file join $root benches lib trim_search.tcl]
 source [file join $root benches lib spice_session.tcl]
 source [file join $root benches lib strobe_decision.tcl]
 source [file join $root benches lib trim_core.tcl]
+source [file join $root benches lib trim_map.tcl]
 source [file join $root benches lib model_parameters.tcl]
 source [file join $root benches lib model_decks.tcl]
 source [file join $root benches lib model_session.tcl]
+source [file join $root benches lib model_comparison.tcl]
 source [file join $root model lib model_blocks.tcl]
 
 set header  [environment SIGNOFF_HEADER]
@@ -20,23 +22,28 @@ set vdd     [environment SIGNOFF_VDD]
 set temp    [environment SIGNOFF_TEMP]
 
 # Trim conditions and search settings, as in the trim bench
-# The thresholds are bisected ten times finer than there, so that the error is not a whole number of
-# bisection steps.
+# The model's thresholds are bisected ten times finer, which costs little in Icarus, so that two
+# thresholds within one transistor step do not read as exactly equal.
 set calibration_ohm 2932.0
-set resolution_pct 0.02
+set resolution_pct 0.2
+set model_resolution_pct 0.02
 set bracket {0.6 1.6}
 set trim_vdd 1.8
 set trim_temp 27
 
-# Model: the same searches on the core model in Icarus
 proc model_code_read {console code} {
   return [model_session::read $console 16 normal $code $::calibration_ohm]
 }
 
-proc model_threshold {console code} {
+proc model_threshold {console margin code target} {
+  global bracket model_resolution_pct
+  return [trim_search::threshold [list model_session::read $console 0 $margin $code] \
+    [expr {[lindex $bracket 0] * $target}] [expr {[lindex $bracket 1] * $target}] $model_resolution_pct]
+}
+
+proc transistor_threshold {core margin code target} {
   global bracket resolution_pct
-  return [trim_search::threshold [list model_session::read $console 0 normal $code] \
-    [expr {[lindex $bracket 0] * 3000.0}] [expr {[lindex $bracket 1] * 3000.0}] $resolution_pct]
+  return [trim_core::threshold $core $margin $code $target $bracket $resolution_pct]
 }
 
 set sessions {}
@@ -73,27 +80,24 @@ set status [catch {
     spice $core "set num_threads=1"
     trim_core::conditions $core $trim_vdd $trim_temp
     set code [trim_search::calibrate [list trim_core::code_read $core $calibration_ohm]]
+    dict set figures trim_code $code
     trim_core::conditions $core $vdd $temp
-    set transistor_ohm [trim_core::threshold $core normal $code 3000.0 $bracket $resolution_pct]
 
-    # model
+    # model, trimmed by itself for the code row, then searched at the transistors' codes
     set console [model_session::open_console [model_session::compile $root $folder] [file join $folder model_console.log]]
     lappend consoles $console
     model_session::load $console $trim_file
-    set model_code [trim_search::calibrate [list model_code_read $console]]
+    if {[catch {trim_search::calibrate [list model_code_read $console]} model_code]} {
+      if {![string match "*not bracketed*" $model_code]} {
+        error $model_code
+      }
+      puts stderr "model bench: no model trim code: $model_code"
+    } else {
+      set figures [dict merge $figures [model_comparison::code_figures $code $model_code]]
+    }
     model_session::load $console $corner_file
-    set model_ohm [model_threshold $console $model_code]
-
-    # Where the calibration resistor sits within the model's error of a code boundary, the two trims
-    # part by a code, so the model is also compared at the transistors' code.
-    set same_code_ohm [expr {$model_code == $code ? $model_ohm : [model_threshold $console $code]}]
-
-    dict set figures threshold_error_pct [trim_search::error_pct $model_ohm $transistor_ohm]
-    dict set figures same_code_error_pct [trim_search::error_pct $same_code_ohm $transistor_ohm]
-    dict set figures transistor_threshold_ohm $transistor_ohm
-    dict set figures model_threshold_ohm $model_ohm
-    dict set figures trim_code $code
-    dict set figures model_trim_code $model_code
+    set figures [dict merge $figures [model_comparison::figures $code \
+      [list model_threshold $console] [list transistor_threshold $core]]]
   } search_message]
   if {$search_status} {
     if {![string match "*not bracketed*" $search_message]} {

@@ -18,24 +18,23 @@ module noofuse_core_model (
   real fuse_ohm [0:16] = '{1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0,
                            1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 1000.0, 2932.0};
 
-  // typical parameters
-  // From the model bench's block runs at tt (extracted mirror, reference leg and comparator,
-  // schematic mux), run by signoff sim of bench model at tt on the commit that adds this model.
-  real supply_v                 = 1.8;
-  real fuse_current_ua          = 50.4627;
-  real fuse_conductance_us      = 0.511519;
-  real reference_current_ua     = 50.4627;
-  real reference_conductance_us = 0.511036;
-  real mux_ohm                  = 33.4063;
-  real mux_ohm_per_volt         = 59.6794;
-  real gate_ohm                 = 37.8447;
-  real unit_ohm                 = 136.763;
-  real offset_low_mv            = 0.31998;
-  real offset_normal_mv         = 0.277156;
-  real offset_high_mv           = 0.246858;
-  real decision_ns              = 14.0888;
-  real wake_ns                  = 392.329;
-  real settle_ns                = 55.6705;
+  // parameters, all from a file
+  real supply_v;
+  real fuse_current_ua;
+  real fuse_conductance_us;
+  real reference_current_ua;
+  real reference_conductance_us;
+  real mux_ohm;
+  real mux_ohm_per_volt;
+  real gate_ohm;
+  real unit_ohm;
+  real offset_low_mv;
+  real offset_normal_mv;
+  real offset_high_mv;
+  real decision_ns;
+  real wake_ns;
+  real settle_ns;
+  bit  loaded = 1'b0;
 
   // Units from the trim0 tap up to each sense tap, at code 0
   localparam int LOW_UNITS    = 4;
@@ -56,21 +55,66 @@ module noofuse_core_model (
   end
 
   // parameter file
-  // One "name value" pair a line, and # starts a comment. An unknown name, a line that does not
-  // parse, or a file that can't be opened stops the simulation, so no corner runs on defaults.
+  // One "name value" pair a line, and # starts a comment. Each file must set every parameter exactly
+  // once. A name that is unknown, given twice or missing, a line that does not parse, or a file
+  // that can't be opened stops the simulation, so no run goes on with a stale value.
+  localparam int PARAMETERS = 15;
+
+  function automatic string parameter_name(input int index);
+    case (index)
+      0:  return "supply_v";
+      1:  return "fuse_current_ua";
+      2:  return "fuse_conductance_us";
+      3:  return "reference_current_ua";
+      4:  return "reference_conductance_us";
+      5:  return "mux_ohm";
+      6:  return "mux_ohm_per_volt";
+      7:  return "gate_ohm";
+      8:  return "unit_ohm";
+      9:  return "offset_low_mv";
+      10: return "offset_normal_mv";
+      11: return "offset_high_mv";
+      12: return "decision_ns";
+      13: return "wake_ns";
+      14: return "settle_ns";
+      default: return "";
+    endcase
+  endfunction
+
+  task automatic set_parameter(input int index, input real value);
+    case (index)
+      0:  supply_v = value;
+      1:  fuse_current_ua = value;
+      2:  fuse_conductance_us = value;
+      3:  reference_current_ua = value;
+      4:  reference_conductance_us = value;
+      5:  mux_ohm = value;
+      6:  mux_ohm_per_volt = value;
+      7:  gate_ohm = value;
+      8:  unit_ohm = value;
+      9:  offset_low_mv = value;
+      10: offset_normal_mv = value;
+      11: offset_high_mv = value;
+      12: decision_ns = value;
+      13: wake_ns = value;
+      14: settle_ns = value;
+    endcase
+  endtask
+
   task automatic load_parameters(input string file);
-    int    descriptor;
-    int    count;
-    int    loaded;
-    string line;
-    string name;
-    string extra;
-    real   value;
+    int                    descriptor;
+    int                    count;
+    int                    index;
+    logic [PARAMETERS-1:0] seen;
+    string                 line;
+    string                 name;
+    string                 extra;
+    real                   value;
     descriptor = $fopen(file, "r");
     if (descriptor == 0) begin
       $fatal(1, "core model: can't open parameter file %s", file);
     end
-    loaded = 0;
+    seen = '0;
     while ($fgets(line, descriptor) > 0) begin
       count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count <= 0 || name.substr(0, 0) == "#") begin
@@ -79,28 +123,28 @@ module noofuse_core_model (
       if (count != 2 && !(count == 3 && extra.substr(0, 0) == "#")) begin
         $fatal(1, "core model: %s: can't read '%s'", file, line);
       end
-      if (name == "supply_v") supply_v = value;
-      else if (name == "fuse_current_ua") fuse_current_ua = value;
-      else if (name == "fuse_conductance_us") fuse_conductance_us = value;
-      else if (name == "reference_current_ua") reference_current_ua = value;
-      else if (name == "reference_conductance_us") reference_conductance_us = value;
-      else if (name == "mux_ohm") mux_ohm = value;
-      else if (name == "mux_ohm_per_volt") mux_ohm_per_volt = value;
-      else if (name == "gate_ohm") gate_ohm = value;
-      else if (name == "unit_ohm") unit_ohm = value;
-      else if (name == "offset_low_mv") offset_low_mv = value;
-      else if (name == "offset_normal_mv") offset_normal_mv = value;
-      else if (name == "offset_high_mv") offset_high_mv = value;
-      else if (name == "decision_ns") decision_ns = value;
-      else if (name == "wake_ns") wake_ns = value;
-      else if (name == "settle_ns") settle_ns = value;
-      else $fatal(1, "core model: %s: unknown parameter %s", file, name);
-      loaded++;
+      index = -1;
+      for (int candidate = 0; candidate < PARAMETERS; candidate++) begin
+        if (name == parameter_name(candidate)) index = candidate;
+      end
+      if (index < 0) begin
+        $fatal(1, "core model: %s: unknown parameter %s", file, name);
+      end
+      if (seen[index]) begin
+        $fatal(1, "core model: %s: %s is set twice", file, name);
+      end
+      seen[index] = 1'b1;
+      set_parameter(index, value);
     end
     $fclose(descriptor);
-    if (loaded != 15) begin
-      $fatal(1, "core model: %s sets %0d of the 15 parameters", file, loaded);
+
+    for (int candidate = 0; candidate < PARAMETERS; candidate++) begin
+      if (!seen[candidate]) begin
+        $fatal(1, "core model: %s sets %0d of the %0d parameters, not %s", file, $countones(seen),
+               PARAMETERS, parameter_name(candidate));
+      end
     end
+    loaded = 1'b1;
   endtask
 
   // Index of the one high bit, or -1 when none, several or an unknown bit is high
@@ -159,6 +203,9 @@ module noofuse_core_model (
     int margin = hot_index({14'b0, margin_sel}, 3);
     int code = hot_index({1'b0, trim_sel}, 16);
     real ohms;
+    if (!loaded) begin
+      $fatal(1, "core model: a decision with no parameter file loaded");
+    end
     if (apd !== 1'b0 || $realtime - wake_start < wake_ns) return 1'bx;
     if (channel < 0 || margin < 0 || code < 0) return 1'bx;
     if ($realtime - select_start < settle_ns) return 1'bx;

@@ -86,6 +86,20 @@ check "model refuses a parameter file that is missing, short or garbled" {
   expect_error {with_model garbled {}} "core model stopped*can't read*unit_ohm*"
 }
 
+check "model refuses a parameter set twice or an unknown one" {
+  expect_error {with_model twice {}} "core model stopped*settle_ns is set twice*"
+  expect_error {with_model unknown {}} "core model stopped*unknown parameter wake_time_ns*"
+}
+
+check "model stops at its first decision when no parameter file was loaded" {
+  set console [model_session::open_console $model_compiled [file join $model_folder unloaded.log]]
+  set status [catch {
+    expect_error {model_session::read $console 0 normal 7 3000} "core model stopped*no parameter file*"
+  } message options]
+  model_session::close_console $console
+  return -options $options $message
+}
+
 check "model read refuses an unknown margin" {
   with_model ideal {
     expect_error {model_session::read $console 0 middle 7 3000} "no margin named middle"

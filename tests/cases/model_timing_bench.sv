@@ -1,4 +1,4 @@
-// Timing and undefined decisions of the core model, with its typical parameters
+// Timing and undefined decisions of the core model
 `timescale 1ns / 1ps
 
 module model_timing_bench;

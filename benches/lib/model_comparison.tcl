@@ -1,0 +1,64 @@
+# The model's thresholds against the transistors' at the codes a trimmed part applies
+
+namespace eval model_comparison {
+  variable targets [dict create low 1500.0 normal 3000.0 high 6000.0]
+  variable nominal_code 7
+}
+
+# Figures compared, each as {name margin code}, from the transistors' calibration code
+proc model_comparison::points {code} {
+  variable nominal_code
+  return [list \
+    [list threshold_error_pct normal $code] \
+    [list untrimmed_error_pct normal $nominal_code] \
+    [list margin_low_error_pct low [trim_map::code low $code]] \
+    [list margin_high_error_pct high [trim_map::code high $code]]]
+}
+
+proc model_comparison::code {value} {
+  if {![string is integer -strict $value] || $value < 0 || $value > 15} {
+    error "trim code '$value' is not one of 0 to 15"
+  }
+  return $value
+}
+
+# The model's own calibration against the transistors'
+proc model_comparison::code_figures {code model_code} {
+  return [dict create trim_code [code $code] model_trim_code [code $model_code] \
+    trim_code_difference [expr {$model_code - $code}]]
+}
+
+# Thresholds from a command for each side, called with a margin, a code and that margin's target
+# and returning Ohm. Both sides are searched at the transistors' code and the codes mapped from it,
+# never at the model's own code, because a model trimmed by itself lands within a step of the
+# calibration resistor whatever its error.
+proc model_comparison::figures {code model_threshold transistor_threshold} {
+  variable targets
+  code $code
+  set figures [dict create]
+
+  # each tap and code searched once a side
+  set searched [dict create]
+  foreach point [points $code] {
+    lassign $point name margin applied
+    if {![dict exists $searched $margin $applied]} {
+      set target [dict get $targets $margin]
+      set pair {}
+      foreach side {model transistor} command [list $model_threshold $transistor_threshold] {
+        set ohms [{*}$command $margin $applied $target]
+        if {![string is double -strict $ohms] || !($ohms > 0)} {
+          error "$side threshold '$ohms' at the $margin tap, code $applied, is not a positive number"
+        }
+        lappend pair $ohms
+      }
+      dict set searched $margin $applied $pair
+    }
+    lassign [dict get $searched $margin $applied] model_ohm transistor_ohm
+    dict set figures $name [trim_search::error_pct $model_ohm $transistor_ohm]
+    if {$name eq "threshold_error_pct"} {
+      dict set figures model_threshold_ohm $model_ohm
+      dict set figures transistor_threshold_ohm $transistor_ohm
+    }
+  }
+  return $figures
+}
