@@ -28,6 +28,7 @@ set calibration_ohm 2932.0
 set resolution_pct 0.2
 set model_resolution_pct 0.02
 set bracket {0.6 1.6}
+set guess_span 1.03
 set trim_vdd 1.8
 set trim_temp 27
 
@@ -41,9 +42,16 @@ proc model_threshold {console margin code target} {
     [expr {[lindex $bracket 0] * $target}] [expr {[lindex $bracket 1] * $target}] $model_resolution_pct]
 }
 
-proc transistor_threshold {core margin code target} {
-  global bracket resolution_pct
-  return [trim_core::threshold $core $margin $code $target $bracket $resolution_pct]
+# The transistors are bisected first within 3% of the model's threshold, five reads at 0.2%
+# against nine over the whole bracket. A threshold outside it is searched again over the bracket.
+proc transistor_threshold {core margin code target guess} {
+  global bracket guess_span
+  return [model_comparison::search_near [list transistor_search $core $margin $code] \
+    $guess $guess_span $target $bracket]
+}
+
+proc transistor_search {core margin code centre fractions} {
+  return [trim_core::threshold $core $margin $code $centre $fractions $::resolution_pct]
 }
 
 set sessions {}

@@ -2,8 +2,11 @@
 # Sequencer bench: the self-checking bench around the core model, and the reset test
 
 set root [pwd]
-source [file join $root benches lib environment.tcl]
-source [file join $root benches lib sequencer_report.tcl]
+foreach library {environment sequencer_report sequencer_benches spice_session strobe_decision
+                 trim_search model_parameters model_decks} {
+  source [file join $root benches lib $library.tcl]
+}
+source [file join $root model lib model_blocks.tcl]
 
 if {[catch {environment SIGNOFF_DIR} folder]} {
   puts stderr $folder
@@ -11,46 +14,32 @@ if {[catch {environment SIGNOFF_DIR} folder]} {
 }
 file mkdir $folder
 
-set rtl [list [file join $root rtl noofuse_pkg.sv] [file join $root rtl noofuse_seq.sv]]
-set benches [list \
-  model_tb [concat $rtl [list [file join $root model noofuse_core_model.sv] [file join $root tb noofuse_seq_model_tb.sv]]] failures \
-  reset_tb [concat $rtl [list [file join $root tb noofuse_seq_reset_tb.sv]]] unknown_outputs]
-
-# One tool run with its output in a log; a non-zero exit fails with the end of the log
-proc run {log args} {
-  set failed [catch {exec {*}$args >& $log}]
-  set channel [open $log]
-  set text [read $channel]
-  close $channel
-  if {$failed} {
-    error "[lindex $args 0] failed:\n[join [lrange [split [string trim $text] \n] end-9 end] \n]"
-  }
-  return $text
+# Core model parameters from the model bench's block runs at this corner. A block run that fails
+# leaves the model without parameters, so its bench fails and the reset test still runs.
+set parameters [file join $folder model_parameters.txt]
+set sessions {}
+set status [catch {
+  set header  [environment SIGNOFF_HEADER]
+  set netlist [environment SIGNOFF_NETLIST]
+  set corner  [environment SIGNOFF_CORNER]
+  set vdd     [environment SIGNOFF_VDD]
+  set temp    [environment SIGNOFF_TEMP]
+  set blocks [open_block_deck $folder model_blocks "noofuse sequencer bench blocks" \
+    [model_decks::blocks] "i(vfuse) v(com) i(vref) v(sense)"]
+  set transient [open_block_deck $folder model_transient "noofuse sequencer bench wake and settle" \
+    [model_decks::transient] "i(vwake_ref) v(com)"]
+  set comparator [open_block_deck $folder model_comparator "noofuse sequencer bench comparator" \
+    [model_decks::comparator] ""]
+  model_parameters::write_file $parameters \
+    [block_parameters $blocks $transient $comparator $vdd $temp] \
+    "core model parameters, block runs of benches/sequencer.tcl at $corner, $vdd V and $temp C"
+} message]
+foreach session $sessions {
+  spice_session::close_deck $session
+}
+if {$status} {
+  puts stderr "sequencer bench: no core model parameters: $message"
+  set parameters ""
 }
 
-# Each bench is compiled and run in full, and its count judged from its log. Any step that fails
-# leaves its count unprinted and the bench exits 1.
-set status 0
-foreach {name sources figure} $benches {
-  set binary [file join $folder $name]
-  set log [file join $folder $name.log]
-  if {[catch {
-    foreach source $sources {
-      if {![file readable $source]} {
-        error "missing source $source"
-      }
-    }
-    run [file join $folder $name.compile.log] iverilog -g2012 -o $binary {*}$sources
-    set text [run $log vvp -n $binary]
-    set count [sequencer_report::count $text $figure]
-  } message]} {
-    puts stderr "$name: $message"
-    set status 1
-    continue
-  }
-  if {$count > 0} {
-    puts "$name: $count, see $log"
-  }
-  puts "$figure = $count"
-}
-exit $status
+exit [expr {[sequencer_benches::run $root $folder $parameters] || $status}]

@@ -21,5 +21,8 @@ foreach corner {slow fast} {
   }
 }
 
+# check_setup prints nothing when every check is clean, so a closing section tells a clean report
+# from one cut short.
 noofuse_section $report "check_setup"
 check_setup -verbose >> $report
+noofuse_section $report "end"

@@ -28,7 +28,10 @@ set_input_delay {*}$outside -min 1 $chip_inputs
 set_input_delay {*}$outside -max 50 [get_ports cmp]
 set_input_delay {*}$outside -min 1 [get_ports cmp]
 
-# Outputs leave 30 ns of the cycle to the chip's registers and the core's switches, which need no
-# hold time.
+# Outputs leave 30 ns of the cycle to the chip's registers and the core's switches. word and done
+# must then be held for the hold time of the registers that catch them, which run.tcl reads from
+# the fast Liberty (the largest of sky130_fd_sc_hd__dfxtp_1 on D, 0.0136 ns). The core's switches
+# need no hold time.
 set_output_delay {*}$outside -max 30 [all_outputs]
-set_output_delay {*}$outside -min 0 [all_outputs]
+set_output_delay {*}$outside -min 0 [get_ports {apd strobe sel[*] trim_sel[*] margin_sel[*]}]
+set_output_delay {*}$outside -min [expr {-$::env(NOOFUSE_OUTPUT_HOLD_NS)}] [get_ports {word[*] done}]

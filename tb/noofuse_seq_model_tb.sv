@@ -2,12 +2,12 @@
 `timescale 1ns/1ps
 
 module noofuse_seq_model_tb;
-  import noofuse_pkg::*;
 
   localparam real PERIOD_NS    = 100.0;
   localparam real STEP_OHM     = 135.0;
   localparam int  DONE_CYCLES  = 51;
   localparam int  WAKE_CYCLES  = 12;
+  localparam int  FIRST_STROBE = 13;
   localparam int  READ_CYCLES  = 44;
   localparam int  BENCH_CYCLES = 40000;
 
@@ -61,11 +61,25 @@ module noofuse_seq_model_tb;
     random_real = low + (high - low) * random_below(1000001) / 1000000.0;
   endfunction
 
-  // margin decode expected from noofuse_pkg
+  // Margin codes from the mapping rule, not from noofuse_pkg, so that a wrong package fails here.
+  // Low moves half as far from 7, rounded away from 7, and high twice as far, clamped to 0..15.
+  function automatic int low_code(input int code);
+    if (code >= 7) return 7 + (code - 6) / 2;
+    else           return 7 - (8 - code) / 2;
+  endfunction
+
+  function automatic int high_code(input int code);
+    int mapped;
+    mapped = 7 + 2 * (code - 7);
+    if (mapped < 0) return 0;
+    if (mapped > 15) return 15;
+    return mapped;
+  endfunction
+
   function automatic logic [3:0] applied_code(input logic [1:0] read_margin, input logic [3:0] code);
     case (read_margin)
-      2'b01:   applied_code = low_margin_code(code);
-      2'b10:   applied_code = high_margin_code(code);
+      2'b01:   applied_code = low_code(code);
+      2'b10:   applied_code = high_code(code);
       default: applied_code = code;
     endcase
   endfunction
@@ -169,11 +183,14 @@ module noofuse_seq_model_tb;
 
   always @(sel or trim_sel or margin_sel) selects_changed_at = $realtime;
 
+  // The design strobes bit n at edge 13 + 2n after apd fell: twelve wake cycles, then a settle
+  // cycle and a strobe cycle a bit.
   always @(posedge strobe) begin
     if (apd !== 1'b0)
       fail("strobe rose with apd high");
-    else if (cycle - apd_fell_cycle < WAKE_CYCLES)
-      fail($sformatf("strobe rose %0d cycles after apd fell", cycle - apd_fell_cycle));
+    else if (cycle - apd_fell_cycle != FIRST_STROBE + 2 * strobes)
+      fail($sformatf("strobe %0d rose %0d cycles after apd fell, not %0d", strobes,
+                     cycle - apd_fell_cycle, FIRST_STROBE + 2 * strobes));
     if ($realtime - selects_changed_at < PERIOD_NS - 1.0)
       fail($sformatf("selects changed %0.1f ns before the strobe", $realtime - selects_changed_at));
     if (strobes >= 16)
@@ -313,14 +330,45 @@ module noofuse_seq_model_tb;
     if (taken < 0) fail($sformatf("apd not %b within %0d cycles of %s", level, limit, what));
   endtask
 
+  // Read lengths in rising edges from pd falling to done, from idle and after an abort in the
+  // wake or between strobes
+  localparam int OTHER_READ   = 0;
+  localparam int IDLE_READ    = 1;
+  localparam int ABORTED_READ = 2;
+  int      idle_shortest = DONE_CYCLES + 1;
+  int      idle_longest = 0;
+  int      aborted_shortest = DONE_CYCLES + 1;
+  int      aborted_longest = 0;
+  real     idle_time [0:1] = '{1.0e9, 0.0};
+  real     aborted_time [0:1] = '{1.0e9, 0.0};
+  realtime done_edge_at = 0;
+
+  always @(posedge done) done_edge_at = $realtime;
+
   // after pd falls (or reset is released, or the clock restarts) done must rise within the bound
-  task automatic await_done(input string what);
-    int taken;
+  task automatic await_done(input string what, input int kind);
+    int      taken;
+    realtime started;
+    real     cycles;
+    started = $realtime;
     wait_done(DONE_CYCLES, taken);
-    if (taken < 0)
+    if (taken < 0) begin
       fail($sformatf("done not high within %0d cycles of %s", DONE_CYCLES, what));
-    else if (taken > longest_read)
-      longest_read = taken;
+    end else begin
+      if (taken > longest_read) longest_read = taken;
+      cycles = (done_edge_at - started) / PERIOD_NS;
+      if (kind == IDLE_READ) begin
+        if (taken < idle_shortest) idle_shortest = taken;
+        if (taken > idle_longest) idle_longest = taken;
+        if (cycles < idle_time[0]) idle_time[0] = cycles;
+        if (cycles > idle_time[1]) idle_time[1] = cycles;
+      end else if (kind == ABORTED_READ) begin
+        if (taken < aborted_shortest) aborted_shortest = taken;
+        if (taken > aborted_longest) aborted_longest = taken;
+        if (cycles < aborted_time[0]) aborted_time[0] = cycles;
+        if (cycles > aborted_time[1]) aborted_time[1] = cycles;
+      end
+    end
   endtask
 
   task automatic idle_cycles(input int count);
@@ -348,7 +396,7 @@ module noofuse_seq_model_tb;
     set_read(read_margin, code);
     pulse_pd(random_between(30, 300));
     fork
-      await_done("pd falling");
+      await_done("pd falling", IDLE_READ);
       if (random_below(2)) begin
         expect_apd(1'b0, 4, "pd falling");
         #(random_between(2, 90));
@@ -404,7 +452,8 @@ module noofuse_seq_model_tb;
       pd = 1'b1;
       #(random_between(30, 500));
       pd = 1'b0;
-      await_done("pd falling after a pulse mid-read");
+      await_done("pd falling after a pulse mid-read",
+                 (pulse % 4 == 1 || pulse % 4 == 2) ? ABORTED_READ : OTHER_READ);
       idle_cycles(random_between(1, 4));
     end
 
@@ -423,12 +472,12 @@ module noofuse_seq_model_tb;
         pd = 1'b0;
         #(random_between(100, 400));
         clock_on = 1'b1;
-        await_done("the clock restarting with pd low");
+        await_done("the clock restarting with pd low", OTHER_READ);
       end else begin
         clock_on = 1'b1;
         idle_cycles(random_between(1, 6));
         pd = 1'b0;
-        await_done("pd falling after a stopped clock");
+        await_done("pd falling after a stopped clock", OTHER_READ);
       end
       idle_cycles(random_between(1, 4));
     end
@@ -449,10 +498,10 @@ module noofuse_seq_model_tb;
         idle_cycles(random_between(4, 10));
         if (apd !== 1'b1) fail("a read started after reset while pd was high");
         pd = 1'b0;
-        await_done("pd falling after reset");
+        await_done("pd falling after reset", OTHER_READ);
       end else begin
         rst_n = 1'b1;
-        await_done("reset released with pd low");
+        await_done("reset released with pd low", OTHER_READ);
       end
       idle_cycles(random_between(1, 4));
     end
@@ -463,11 +512,15 @@ module noofuse_seq_model_tb;
     rst_n = 1'b0;
     #(random_between(30, 400));
     rst_n = 1'b1;
-    await_done("reset released with pd low");
+    await_done("reset released with pd low", OTHER_READ);
     idle_cycles(2);
 
     $display("sequencer model bench: %0d cycles, longest read %0d cycles from pd falling to done",
              cycle, longest_read);
+    $display("read from idle: %0d to %0d clock edges, %0.2f to %0.2f cycles of time, from pd falling to done",
+             idle_shortest, idle_longest, idle_time[0], idle_time[1]);
+    $display("read after an abort in the wake or the strobes: %0d to %0d clock edges, %0.2f to %0.2f cycles of time",
+             aborted_shortest, aborted_longest, aborted_time[0], aborted_time[1]);
     $display("word loaded with done held low by pd in the commit wait: %0d times", loads_without_done);
     $display("failures = %0d", failures);
     $finish;

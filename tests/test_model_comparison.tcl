@@ -42,7 +42,7 @@ proc comparison_code {console} {
   }} $console]]
 }
 
-proc comparison_threshold {console margin code target} {
+proc comparison_threshold {console margin code target {guess {}}} {
   return [trim_search::threshold [list model_session::read $console 0 $margin $code] \
     [expr {0.6 * $target}] [expr {1.6 * $target}] 0.02]
 }
@@ -105,7 +105,7 @@ check "model comparison keeps the sign in both orders" {
 }
 
 # made-up thresholds: the model 2% high at the low tap only
-proc fake_threshold {skew margin code target} {
+proc fake_threshold {skew margin code target {guess {}}} {
   set ohms [expr {$target * (1 + ($code - 7) / 22.0)}]
   if {$margin eq "low"} {
     set ohms [expr {$ohms * $skew}]
@@ -129,8 +129,40 @@ check "model comparison searches the mapped codes, each once a side" {
 check "model comparison refuses a bad code or threshold" {
   expect_error {model_comparison::figures 16 {fake_threshold 1.0} {fake_threshold 1.0}} "trim code '16'*"
   expect_error {model_comparison::code_figures 7 x} "trim code 'x'*"
-  expect_error {model_comparison::figures 7 {fake_threshold 1.0} {apply {{margin code target} {return 0}}}} \
+  expect_error {model_comparison::figures 7 {fake_threshold 1.0} {apply {{margin code target guess} {return 0}}}} \
     "transistor threshold '0' at the normal tap, code 7*"
   expect_error {model_comparison::figures 7 {apply {{margin code target} {return ""}}} {fake_threshold 1.0}} \
     "model threshold '' at the normal tap*"
+}
+
+# the ideal core's normal threshold at code 7 is 3000 Ohm
+proc counted_search {console centre fractions} {
+  return [trim_search::threshold [list apply {{console ohms} {
+    incr ::comparison_reads
+    model_session::read $console 0 normal 7 $ohms
+  }} $console] [expr {[lindex $fractions 0] * $centre}] [expr {[lindex $fractions 1] * $centre}] 0.2]
+}
+
+check "search near a guess closes in five reads, and over the bracket when the guess is off" {
+  set console [comparison_console ideal]
+  set status [catch {
+    set ::comparison_reads 0
+    expect_near [model_comparison::search_near [list counted_search $console] 3030 1.03 3000 {0.6 1.6}] 3000 6
+    expect_equal $::comparison_reads 5
+    foreach guess {2800 3200} {
+      set ::comparison_reads 0
+      expect_near [model_comparison::search_near [list counted_search $console] $guess 1.03 3000 {0.6 1.6}] 3000 6
+      expect_equal $::comparison_reads [expr {5 + 1 + 9}]
+    }
+  } message options]
+  model_session::close_console $console
+  return -options $options $message
+}
+
+check "search near a guess passes on any other error" {
+  expect_error {model_comparison::search_near {apply {{centre fractions} {error "ngspice stopped"}}} 3000 1.03 3000 {0.6 1.6}} \
+    "ngspice stopped"
+  expect_error {model_comparison::search_near {apply {{centre fractions} {
+    error "threshold bisection not bracketed: reads blown at $centre Ohm"
+  }}} 3000 1.03 2000 {0.6 1.6}} "*not bracketed: reads blown at 2000 Ohm"
 }

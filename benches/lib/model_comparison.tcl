@@ -15,6 +15,12 @@ proc model_comparison::points {code} {
     [list margin_high_error_pct high [trim_map::code high $code]]]
 }
 
+proc model_comparison::positive {side ohms margin code} {
+  if {![string is double -strict $ohms] || !($ohms > 0)} {
+    error "$side threshold '$ohms' at the $margin tap, code $code, is not a positive number"
+  }
+}
+
 proc model_comparison::code {value} {
   if {![string is integer -strict $value] || $value < 0 || $value > 15} {
     error "trim code '$value' is not one of 0 to 15"
@@ -29,8 +35,9 @@ proc model_comparison::code_figures {code model_code} {
 }
 
 # Thresholds from a command for each side, called with a margin, a code and that margin's target
-# and returning Ohm. Both sides are searched at the transistors' code and the codes mapped from it,
-# never at the model's own code, because a model trimmed by itself lands within a step of the
+# and returning Ohm. The transistors' command gets the model's threshold as a fifth argument, to
+# search near it first. Both sides are searched at the transistors' code and the codes mapped from
+# it, never at the model's own code, because a model trimmed by itself lands within a step of the
 # calibration resistor whatever its error.
 proc model_comparison::figures {code model_threshold transistor_threshold} {
   variable targets
@@ -43,15 +50,11 @@ proc model_comparison::figures {code model_threshold transistor_threshold} {
     lassign $point name margin applied
     if {![dict exists $searched $margin $applied]} {
       set target [dict get $targets $margin]
-      set pair {}
-      foreach side {model transistor} command [list $model_threshold $transistor_threshold] {
-        set ohms [{*}$command $margin $applied $target]
-        if {![string is double -strict $ohms] || !($ohms > 0)} {
-          error "$side threshold '$ohms' at the $margin tap, code $applied, is not a positive number"
-        }
-        lappend pair $ohms
-      }
-      dict set searched $margin $applied $pair
+      set model_ohm [{*}$model_threshold $margin $applied $target]
+      positive model $model_ohm $margin $applied
+      set transistor_ohm [{*}$transistor_threshold $margin $applied $target $model_ohm]
+      positive transistor $transistor_ohm $margin $applied
+      dict set searched $margin $applied [list $model_ohm $transistor_ohm]
     }
     lassign [dict get $searched $margin $applied] model_ohm transistor_ohm
     dict set figures $name [trim_search::error_pct $model_ohm $transistor_ohm]
@@ -61,4 +64,16 @@ proc model_comparison::figures {code model_threshold transistor_threshold} {
     }
   }
   return $figures
+}
+
+# A threshold searched first within span of a guess and, if it lies outside, over the whole bracket
+# about the target. The search command is called with a centre and a bracket as fractions of it.
+proc model_comparison::search_near {search guess span target bracket} {
+  if {![catch {{*}$search $guess [list [expr {1.0 / $span}] $span]} ohms]} {
+    return $ohms
+  }
+  if {![string match "*not bracketed*" $ohms]} {
+    error $ohms
+  }
+  return [{*}$search $target $bracket]
 }
