@@ -43,7 +43,9 @@ proc model_threshold {console margin code target} {
 }
 
 # The transistors are bisected first within 3% of the model's threshold, five reads at 0.2%
-# against nine over the whole bracket. A threshold outside it is searched again over the bracket.
+# against nine over the whole bracket, and a threshold outside it is searched again over the
+# bracket. The bisection is then centred on the model's threshold, so the error reads in steps of
+# 0.19%, within 0.09% of the true error.
 proc transistor_threshold {core margin code target guess} {
   global bracket guess_span
   return [model_comparison::search_near [list transistor_search $core $margin $code] \
@@ -80,17 +82,6 @@ set status [catch {
   # A part that the trim can't bracket is no simulation failure: its block figures are still
   # printed, and the threshold rows fail for want of a figure.
   set search_status [catch {
-    # transistors, as the trim bench trims them
-    set deck [file join $folder model_core.sp]
-    trim_core::write_deck $deck "noofuse model bench core" $root $header $netlist
-    set core [spice_session::open_deck $deck [file join $folder model_core.log]]
-    lappend sessions $core
-    spice $core "set num_threads=1"
-    trim_core::conditions $core $trim_vdd $trim_temp
-    set code [trim_search::calibrate [list trim_core::code_read $core $calibration_ohm]]
-    dict set figures trim_code $code
-    trim_core::conditions $core $vdd $temp
-
     # model, trimmed by itself for the code row, then searched at the transistors' codes
     set console [model_session::open_console [model_session::compile $root $folder] [file join $folder model_console.log]]
     lappend consoles $console
@@ -100,9 +91,23 @@ set status [catch {
         error $model_code
       }
       puts stderr "model bench: no model trim code: $model_code"
-    } else {
+      set model_code ""
+    }
+
+    # transistors, trimmed as the trim bench trims them, trying the model's code first
+    set deck [file join $folder model_core.sp]
+    trim_core::write_deck $deck "noofuse model bench core" $root $header $netlist
+    set core [spice_session::open_deck $deck [file join $folder model_core.log]]
+    lappend sessions $core
+    spice $core "set num_threads=1"
+    trim_core::conditions $core $trim_vdd $trim_temp
+    set code [model_comparison::calibrate_near [list trim_core::code_read $core $calibration_ohm] $model_code]
+    dict set figures trim_code $code
+    if {$model_code ne ""} {
       set figures [dict merge $figures [model_comparison::code_figures $code $model_code]]
     }
+
+    trim_core::conditions $core $vdd $temp
     model_session::load $console $corner_file
     set figures [dict merge $figures [model_comparison::figures $code \
       [list model_threshold $console] [list transistor_threshold $core]]]

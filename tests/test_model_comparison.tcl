@@ -166,3 +166,32 @@ check "search near a guess passes on any other error" {
     error "threshold bisection not bracketed: reads blown at $centre Ohm"
   }}} 3000 1.03 2000 {0.6 1.6}} "*not bracketed: reads blown at 2000 Ohm"
 }
+
+proc counted_code_read {console code} {
+  incr ::comparison_reads
+  return [model_session::read $console 16 normal $code 2932.0]
+}
+
+check "calibration near a guess takes two reads when the guess is right, the full search when not" {
+  set console [comparison_console ideal]
+  set status [catch {
+    set ::comparison_reads 0
+    expect_equal [model_comparison::calibrate_near [list counted_code_read $console] 7] 7
+    expect_equal $::comparison_reads 2
+    set ::comparison_reads 0
+    set full [trim_search::calibrate [list counted_code_read $console]]
+    set full_reads $::comparison_reads
+    foreach guess {6 8 0 {}} reads [list [expr {1 + $full_reads}] [expr {2 + $full_reads}] $full_reads $full_reads] {
+      set ::comparison_reads 0
+      expect_equal [model_comparison::calibrate_near [list counted_code_read $console] $guess] 7
+      expect_equal $::comparison_reads $reads
+    }
+  } message options]
+  model_session::close_console $console
+  return -options $options $message
+}
+
+check "calibration near a guess fails where the full search can't bracket" {
+  expect_error {model_comparison::calibrate_near {apply {code {return 1}}} 7} "*not bracketed: reads blown at code 15"
+  expect_error {model_comparison::calibrate_near {apply {code {return 0}}} 7} "*not bracketed: reads intact at code 0"
+}

@@ -77,3 +77,14 @@ proc model_comparison::search_near {search guess span target bracket} {
   }
   return [{*}$search $target $bracket]
 }
+
+# The calibration code, tried first at a guess: the guess is the code when it reads intact and the
+# code below it reads blown, as the full search would find on a monotonic part. Otherwise the full
+# search runs, and fails as it does on a part that it can't bracket.
+proc model_comparison::calibrate_near {read guess} {
+  if {[string is integer -strict $guess] && $guess >= 1 && $guess <= 15
+      && [{*}$read $guess] == 0 && [{*}$read [expr {$guess - 1}]] == 1} {
+    return $guess
+  }
+  return [trim_search::calibrate $read]
+}
