@@ -44,8 +44,7 @@ proc model_threshold {console margin code target} {
 
 # The transistors are bisected first within 3% of the model's threshold, five reads at 0.2%
 # against nine over the whole bracket, and a threshold outside it is searched again over the
-# bracket. The bisection is then centred on the model's threshold, so the error reads in steps of
-# 0.19%, within 0.09% of the true error.
+# bracket. Either way the transistors' threshold is within 0.1% of the true one.
 proc transistor_threshold {core margin code target guess} {
   global bracket guess_span
   return [model_comparison::search_near [list transistor_search $core $margin $code] \

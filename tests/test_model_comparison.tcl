@@ -147,8 +147,10 @@ check "search near a guess closes in five reads, and over the bracket when the g
   set console [comparison_console ideal]
   set status [catch {
     set ::comparison_reads 0
-    expect_near [model_comparison::search_near [list counted_search $console] 3030 1.03 3000 {0.6 1.6}] 3000 6
+    set near [model_comparison::search_near [list counted_search $console] 3030 1.03 3000 {0.6 1.6}]
+    expect_near $near 3000 6
     expect_equal $::comparison_reads 5
+    expect_equal [model_comparison::search_near [list counted_search $console] 3010 1.03 3000 {0.6 1.6}] $near
     foreach guess {2800 3200} {
       set ::comparison_reads 0
       expect_near [model_comparison::search_near [list counted_search $console] $guess 1.03 3000 {0.6 1.6}] 3000 6

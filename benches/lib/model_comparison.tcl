@@ -68,8 +68,12 @@ proc model_comparison::figures {code model_threshold transistor_threshold} {
 
 # A threshold searched first within span of a guess and, if it lies outside, over the whole bracket
 # about the target. The search command is called with a centre and a bracket as fractions of it.
+# The centre is the guess moved to the nearest point target * span^(n/16). Five halvings of the
+# bracket then end on points fixed to the target, so the answer does not follow the guess's last
+# digits, and an error against the guess does not read as a whole number of halvings.
 proc model_comparison::search_near {search guess span target bracket} {
-  if {![catch {{*}$search $guess [list [expr {1.0 / $span}] $span]} ohms]} {
+  set centre [expr {$target * $span ** (round(16.0 * log(double($guess) / $target) / log($span)) / 16.0)}]
+  if {![catch {{*}$search $centre [list [expr {1.0 / $span}] $span]} ohms]} {
     return $ohms
   }
   if {![string match "*not bracketed*" $ohms]} {
