@@ -68,9 +68,8 @@ proc model_comparison::figures {code model_threshold transistor_threshold} {
 
 # A threshold searched first within span of a guess and, if it lies outside, over the whole bracket
 # about the target. The search command is called with a centre and a bracket as fractions of it.
-# The centre is the guess moved to the nearest point target * span^(n/16). Five halvings of the
-# bracket then end on points fixed to the target, so the answer does not follow the guess's last
-# digits, and an error against the guess does not read as a whole number of halvings.
+# The centre is the guess moved to the nearest point target * span^(n/16), so that after five
+# halvings the answer falls on points fixed to the target and does not follow the guess.
 proc model_comparison::search_near {search guess span target bracket} {
   set centre [expr {$target * $span ** (round(16.0 * log(double($guess) / $target) / log($span)) / 16.0)}]
   if {![catch {{*}$search $centre [list [expr {1.0 / $span}] $span]} ohms]} {
