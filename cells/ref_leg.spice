@@ -14,7 +14,7 @@ XN2 com sel pin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.29 
 XP1 com selb pin vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ref_leg_gate
 
-.subckt ref_leg vdda vss top margin_sel0 margin_sel1 margin_sel2
+.subckt ref_leg vdda vss apd top margin_sel0 margin_sel1 margin_sel2
 + trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_sel5 trim_sel6 trim_sel7
 + trim_sel8 trim_sel9 trim_sel10 trim_sel11 trim_sel12 trim_sel13 trim_sel14 trim_sel15 sense
 
@@ -134,4 +134,7 @@ Xdummy13 vdda vss vss sense vss ref_leg_gate
 * 0.11 pF. With the string's own capacitance it matches the 0.2 pF fuse pin behind
 * the selected mux channel at typical. Bottom plate on vss.
 XCPIN sense vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+
+* power-down clamp, the same device as the one on com in fuse_mux
+XCLAMP sense apd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ref_leg

@@ -253,13 +253,38 @@ rect metal3 [expr {$cap_x + 2.0}] [expr {$cap_y + 3.8}] [expr {$cap_x + 4.63}] [
 rect metal4 [expr {$cap_x - 3.5}] [expr {$cap_y + 3.4}] [expr {$cap_x - 1.5}] [lindex $sense_bus 1]
 rect via3 [expr {$cap_x - 3.3}] [expr {[lindex $sense_bus 0] + 0.2}] [expr {$cap_x - 1.7}] [expr {[lindex $sense_bus 1] - 0.2}]
 
+# sense clamp in the free slot right of margin0, drawn as a gate's inverter NMOS with its own tap
+set clamp_x [slot_x 34]
+device sky130_fd_pr__nfet_01v8 [expr {$clamp_x + 5.4}] 3.6 w 0.42 l 0.15 guard 0
+identify xclamp
+foreach {layer x1 y1 x2 y2} {
+  psd 0.4 0.7 6.5 1.3
+  li 0.4 0.7 6.5 1.3
+  psc 0.55 0.75 6.35 0.92
+  mcon 0.55 1.08 6.35 1.25
+  metal1 5.255 3.97 5.545 4.35
+  metal1 5.225 2.05 5.575 3.23
+  via1 5.27 2.08 5.53 2.34
+  metal2 5.27 0.0 5.53 2.34
+  metal2 5.19 2.0 5.61 2.42
+  metal1 4.5 3.39 5.295 3.81
+  metal1 4.5 1.2 4.8 3.81
+  metal1 5.735 3.39 6.3 3.81
+  via1 5.92 3.47 6.18 3.73
+  metal2 5.9 3.42 6.2 14.4
+} {
+  rect $layer [expr {$clamp_x + $x1}] $y1 [expr {$clamp_x + $x2}] $y2
+}
+bus_via [expr {$clamp_x + 5.9}] $sense_bus
+
 # ports, in the schematic's order
 set top_x [expr {[slot_x 1] + $pin_x}]
 rect metal2 $top_x $tap_high [expr {$top_x + 0.3}] [expr {$ring_top + 1.0}]
 port_label vdda metal1 $row_left 13.6 [expr {$row_left + 1.0}] 14.3 1
 port_label vss metal1 $row_left 0.6 [expr {$row_left + 1.0}] 1.4 2
-port_label top metal2 $top_x [expr {$ring_top + 0.6}] [expr {$top_x + 0.3}] [expr {$ring_top + 1.0}] 3
-set index 4
+port_label apd metal2 [expr {$clamp_x + 5.27}] 0.0 [expr {$clamp_x + 5.53}] 0.5 3
+port_label top metal2 $top_x [expr {$ring_top + 0.6}] [expr {$top_x + 0.3}] [expr {$ring_top + 1.0}] 4
+set index 5
 foreach {name slot} {margin_sel0 33 margin_sel1 22 margin_sel2 1} {
   set x [expr {[slot_x $slot] + 0.93}]
   rect metal2 $x 0.0 [expr {$x + 0.26}] 0.5
