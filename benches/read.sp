@@ -1,9 +1,10 @@
 noofuse whole-circuit read of a 16-bit pattern
 
-* pattern 0xB26A: 1.5 kOhm after 10 kOhm at bits 2, 7 and 14, 6 kOhm after 1 kOhm at bits 5 and 12
-.param rintact_low=1k rintact_high=1.5k rblown_low=6k rblown_high=10k
+* pattern 0xB26A: 1.5 kOhm after an open fuse at bit 2 and after 10 kOhm at bits 7 and 14, 6 kOhm
+* after 1 kOhm at bits 5 and 12
+.param rintact_low=1k rintact_high=1.5k rblown_low=6k rblown_high=10k ropen=1meg
 Rfuse0 fuse0 0 {rintact_low}
-Rfuse1 fuse1 0 {rblown_high}
+Rfuse1 fuse1 0 {ropen}
 Rfuse2 fuse2 0 {rintact_high}
 Rfuse3 fuse3 0 {rblown_low}
 Rfuse4 fuse4 0 {rintact_low}
@@ -39,6 +40,8 @@ save vdda#branch vccd pd_pin strobe done_out xcore.top
 + word15_out word14_out word13_out word12_out word11_out word10_out word9_out word8_out
 + word7_out word6_out word5_out word4_out word3_out word2_out word1_out word0_out
 + xcore.com xcore.sense cmp apd
++ @rfuse0[i] @rfuse1[i] @rfuse2[i] @rfuse3[i] @rfuse4[i] @rfuse5[i] @rfuse6[i] @rfuse7[i]
++ @rfuse8[i] @rfuse9[i] @rfuse10[i] @rfuse11[i] @rfuse12[i] @rfuse13[i] @rfuse14[i] @rfuse15[i]
 tran 0.5n 6.6u
 compose expected values 1 0 1 1 0 0 1 0 0 1 1 0 1 0 1 0
 .endc

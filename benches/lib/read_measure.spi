@@ -1,6 +1,6 @@
 * Figures of a whole-circuit read, measured after the deck's transient. The deck sets the vector
-* expected (word15 first), and saves pd_pin, done_out, strobe, xcore.top, vccd, vdda#branch and
-* word15_out .. word0_out.
+* expected (word15 first), and saves pd_pin, done_out, strobe, xcore.top, vccd, vdda#branch,
+* word15_out .. word0_out and the fuse resistors' currents @rfuse0[i] .. @rfuse15[i].
 .control
 let half = vecmax(v(vccd))/2
 
@@ -54,5 +54,51 @@ else
   let idda_after_done_ua = -idda_after*1e6
   let wake_current_error_pct = (top_first/top_last - 1)*100
   print word_read bit_errors wake_to_done_us idda_avg_ua idda_after_done_ua wake_current_error_pct
+
+  * Fuse currents. Each bit's window runs from the previous strobe (from release for bit 0) to its
+  * own strobe, and its read current is the fuse current as that strobe rises. The charge above it
+  * is what the fuse takes from com after the select moves, since the fuse is idle before that.
+  let fuse_peak = -1
+  let change_charge = -1
+  let wake_charge = -1
+  let fuse_found = 0
+  let bit = 0
+  let t_window = t_release
+  foreach resistor rfuse0 rfuse1 rfuse2 rfuse3 rfuse4 rfuse5 rfuse6 rfuse7 rfuse8 rfuse9 rfuse10 rfuse11 rfuse12 rfuse13 rfuse14 rfuse15
+    let rise = bit + 1
+    let t_bit = -1
+    let current_read = -1
+    let peak = -1
+    let charge = -1
+    meas tran t_bit when v(strobe)=$&half rise=$&rise
+    meas tran current_read find @{$resistor}[i] at=$&t_bit
+    meas tran peak max @{$resistor}[i] from=$&t_release to=$&t_done
+    let excess = @{$resistor}[i] - current_read
+    let above = excess*(excess gt 0)
+    meas tran charge integ above from=$&t_window to=$&t_bit
+    if (t_bit gt t_window) and (current_read gt 0) and (peak gt 0) and (charge ge 0)
+      let fuse_found = fuse_found + 1
+      if peak gt fuse_peak
+        let fuse_peak = peak
+      end
+      if bit eq 0
+        let wake_charge = charge
+      end
+      if (bit gt 0) and (charge gt change_charge)
+        let change_charge = charge
+      end
+    end
+    let t_window = t_bit
+    let bit = bit + 1
+  end
+
+  if fuse_found lt 16
+    echo "read_measure: fuse currents found for only $&fuse_found of 16 bits"
+  else
+    let fuse_peak_ua = fuse_peak*1e6
+    let bit_change_charge_pc = change_charge*1e12
+    let wake_charge_pc = wake_charge*1e12
+    print fuse_peak_ua bit_change_charge_pc wake_charge_pc
+  end
 end
 .endc
