@@ -10,9 +10,9 @@ proc line {args} {
   puts $out [join $args]
 }
 
-proc core_instance {} {
+proc core_instance {discharge} {
   global sel_nodes trim_nodes margin_nodes fuse_nodes
-  line "Xcore vdda 0 iref apd strobe"
+  line "Xcore vdda 0 iref apd strobe $discharge"
   line "+ [join $sel_nodes]"
   line "+ [join $trim_nodes]"
   line "+ [join $margin_nodes]"
@@ -32,7 +32,7 @@ proc supplies_and_bias {} {
   line "Xbias_sink iref bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 }
 
-set core_inputs [list apd strobe]
+set core_inputs [list apd strobe discharge]
 set sel_nodes {}
 for {set i 0} {$i <= 16} {incr i} {lappend sel_nodes sel$i}
 set trim_nodes {}
@@ -84,7 +84,7 @@ line "Aword \[[join $word_digital]\] \[[join [lmap n [concat $word_nodes done] {
 line ""
 line "* core"
 line ".include cells/noofuse_core.spice"
-core_instance
+core_instance discharge
 line ""
 line "* fuse and cal pin capacitance"
 foreach n [concat $fuse_nodes cal] {
@@ -118,5 +118,5 @@ line "Rcal cal 0 2932"
 line "Ccal_tester cal 0 20p"
 line ""
 line "* core"
-core_instance
+core_instance 0
 close $out

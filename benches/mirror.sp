@@ -16,7 +16,7 @@ Xmirror vdda 0 iref apd com out_ref sccm_mirror
 * fuse output through channel 0 of the mux, the other channels off on 1 kOhm fuses
 Vsel0 sel0_in 0 {vccd}
 Xsel0_buffer sel0_in 0 0 vccd vccd sel0 sky130_fd_sc_hd__buf_2
-Xmux vdda 0 apd sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+Xmux vdda 0 apd 0 sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 cal com fuse_mux
 Vfuse fuse0 0 0.3
 Rfuse1 fuse1 0 1k

@@ -37,15 +37,16 @@ Xcmp_buffer cmp 0 0 vccd vccd cmp_buf sky130_fd_sc_hd__buf_2
 Ainputs [clk_buf rst_n_buf pd_buf margin1_buf margin0_buf trim3_buf trim2_buf trim1_buf trim0_buf cmp_buf] [clk_d rst_n_d pd_d margin1_d margin0_d trim3_d trim2_d trim1_d trim0_d cmp_d] logic_in
 .model logic_in adc_bridge in_low={vccd/2} in_high={vccd/2} rise_delay=1p fall_delay=1p
 Asequencer [clk_d rst_n_d pd_d margin1_d margin0_d trim3_d trim2_d trim1_d trim0_d cmp_d]
-+ [apd_d strobe_d margin_sel2_d margin_sel1_d margin_sel0_d sel16_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d trim_sel15_d trim_sel14_d trim_sel13_d trim_sel12_d trim_sel11_d trim_sel10_d trim_sel9_d trim_sel8_d trim_sel7_d trim_sel6_d trim_sel5_d trim_sel4_d trim_sel3_d trim_sel2_d trim_sel1_d trim_sel0_d word15_d word14_d word13_d word12_d word11_d word10_d word9_d word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d done_d] sequencer
++ [apd_d strobe_d discharge_d margin_sel2_d margin_sel1_d margin_sel0_d sel16_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d trim_sel15_d trim_sel14_d trim_sel13_d trim_sel12_d trim_sel11_d trim_sel10_d trim_sel9_d trim_sel8_d trim_sel7_d trim_sel6_d trim_sel5_d trim_sel4_d trim_sel3_d trim_sel2_d trim_sel1_d trim_sel0_d word15_d word14_d word13_d word12_d word11_d word10_d word9_d word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d done_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/noofuse_seq_cosim"]
 
 * sequencer outputs into kit buffers that drive the core
-Aoutputs [apd_d strobe_d margin_sel0_d margin_sel1_d margin_sel2_d sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d sel16_d trim_sel0_d trim_sel1_d trim_sel2_d trim_sel3_d trim_sel4_d trim_sel5_d trim_sel6_d trim_sel7_d trim_sel8_d trim_sel9_d trim_sel10_d trim_sel11_d trim_sel12_d trim_sel13_d trim_sel14_d trim_sel15_d]
-+ [apd_seq strobe_seq margin_sel0_seq margin_sel1_seq margin_sel2_seq sel0_seq sel1_seq sel2_seq sel3_seq sel4_seq sel5_seq sel6_seq sel7_seq sel8_seq sel9_seq sel10_seq sel11_seq sel12_seq sel13_seq sel14_seq sel15_seq sel16_seq trim_sel0_seq trim_sel1_seq trim_sel2_seq trim_sel3_seq trim_sel4_seq trim_sel5_seq trim_sel6_seq trim_sel7_seq trim_sel8_seq trim_sel9_seq trim_sel10_seq trim_sel11_seq trim_sel12_seq trim_sel13_seq trim_sel14_seq trim_sel15_seq] logic_out
+Aoutputs [apd_d strobe_d discharge_d margin_sel0_d margin_sel1_d margin_sel2_d sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d sel16_d trim_sel0_d trim_sel1_d trim_sel2_d trim_sel3_d trim_sel4_d trim_sel5_d trim_sel6_d trim_sel7_d trim_sel8_d trim_sel9_d trim_sel10_d trim_sel11_d trim_sel12_d trim_sel13_d trim_sel14_d trim_sel15_d]
++ [apd_seq strobe_seq discharge_seq margin_sel0_seq margin_sel1_seq margin_sel2_seq sel0_seq sel1_seq sel2_seq sel3_seq sel4_seq sel5_seq sel6_seq sel7_seq sel8_seq sel9_seq sel10_seq sel11_seq sel12_seq sel13_seq sel14_seq sel15_seq sel16_seq trim_sel0_seq trim_sel1_seq trim_sel2_seq trim_sel3_seq trim_sel4_seq trim_sel5_seq trim_sel6_seq trim_sel7_seq trim_sel8_seq trim_sel9_seq trim_sel10_seq trim_sel11_seq trim_sel12_seq trim_sel13_seq trim_sel14_seq trim_sel15_seq] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vccd} t_rise=0.2n t_fall=0.2n
 Xapd_buffer apd_seq 0 0 vccd vccd apd sky130_fd_sc_hd__buf_2
 Xstrobe_buffer strobe_seq 0 0 vccd vccd strobe sky130_fd_sc_hd__buf_2
+Xdischarge_buffer discharge_seq 0 0 vccd vccd discharge sky130_fd_sc_hd__buf_2
 Xmargin_sel0_buffer margin_sel0_seq 0 0 vccd vccd margin_sel0 sky130_fd_sc_hd__buf_2
 Xmargin_sel1_buffer margin_sel1_seq 0 0 vccd vccd margin_sel1 sky130_fd_sc_hd__buf_2
 Xmargin_sel2_buffer margin_sel2_seq 0 0 vccd vccd margin_sel2 sky130_fd_sc_hd__buf_2
@@ -88,7 +89,7 @@ Aword [word15_d word14_d word13_d word12_d word11_d word10_d word9_d word8_d wor
 
 * core
 .include cells/noofuse_core.spice
-Xcore vdda 0 iref apd strobe
+Xcore vdda 0 iref apd strobe discharge
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_sel5 trim_sel6 trim_sel7 trim_sel8 trim_sel9 trim_sel10 trim_sel11 trim_sel12 trim_sel13 trim_sel14 trim_sel15
 + margin_sel0 margin_sel1 margin_sel2

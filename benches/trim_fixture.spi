@@ -127,7 +127,7 @@ Rcal cal 0 2932
 Ccal_tester cal 0 20p
 
 * core
-Xcore vdda 0 iref apd strobe
+Xcore vdda 0 iref apd strobe 0
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_sel5 trim_sel6 trim_sel7 trim_sel8 trim_sel9 trim_sel10 trim_sel11 trim_sel12 trim_sel13 trim_sel14 trim_sel15
 + margin_sel0 margin_sel1 margin_sel2

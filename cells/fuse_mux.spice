@@ -18,7 +18,7 @@ XN2 com sel pin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.29 
 XP1 com selb pin vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends fuse_mux_gate
 
-.subckt fuse_mux vdda vss apd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
+.subckt fuse_mux vdda vss apd discharge sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 cal com
 
 * fuse channels
@@ -48,4 +48,11 @@ Xchannel16 vdda vss sel16 com cal fuse_mux_gate
 * it leaks 28 pA at 1.98 V and 6 pA at 0.6 V, a millionth of the 50 uA leg. ref_leg carries
 * the same device on sense, so the two inputs keep equal loads.
 XCLAMP com apd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* discharge after each decision
+* Empties com from near vdda after an open fuse within a few ns of the 50 ns it gets, and holds
+* it under 0.1 V while the recovering mirror still drives it (37 mV at 50 uA, slow), so the
+* fuse-side units are back in saturation before the next select. Off at ff, 1.98 V and 85 C it
+* leaks 65 pA. Its 2 fF of junction is not copied onto sense, against com's 0.7 pF.
+XDISCHARGE com discharge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fuse_mux

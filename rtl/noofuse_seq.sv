@@ -1,8 +1,9 @@
 // Read sequencer of the noofuse trim-word macro.
 // A falling pd (or reset released with pd low) starts a read: the core is woken, given twelve
 // cycles to bias up, then each of the sixteen fuses gets a settle cycle and a strobe cycle, and
-// cmp is captured as the strobe cycle ends. Three cycles after the last capture the word is
-// committed and done rises, unless pd was raised since the read started.
+// cmp is captured as the strobe cycle ends. In the second half of each strobe cycle the select is
+// dropped and com is discharged, so every bit starts from the same state. Three cycles after the
+// last capture the word is committed and done rises, unless pd was raised since the read started.
 // A rising pd acts without the clock: it powers the core down, drops every select and clears done,
 // and the abort reaches the state machine only through a two-flop synchroniser.
 // At a margin read the trim code is mapped so that the 1.5 and 6 kOhm taps move by about the same
@@ -21,6 +22,7 @@ module noofuse_seq
   input  logic        cmp,
   output logic        apd,
   output logic        strobe,
+  output logic        discharge,
   output logic [16:0] sel,
   output logic [15:0] trim_sel,
   output logic [2:0]  margin_sel,
@@ -41,6 +43,7 @@ module noofuse_seq
   logic [15:0] capture;
   logic        core_on;
   logic        strobe_q;
+  logic        late;
   logic [16:0] sel_q;
   logic [15:0] trim_sel_q;
   logic [2:0]  margin_sel_q;
@@ -173,10 +176,17 @@ module noofuse_seq
       sel_q <= 17'h00001 << (bit_index + 1'b1);
     end
 
+  // Second half of the strobe cycle. The comparator has decided by the falling clock edge, so the
+  // select drops there and com is discharged until the edge that captures cmp and moves the select.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) late <= 1'b0;
+    else        late <= phase;
+
   // Core controls drop without the clock when pd rises, so a stopped clock cannot hold the core on.
   assign apd        = request | ~core_on;
   assign strobe     = strobe_q & ~request;
-  assign sel        = sel_q & {17{~request}};
+  assign discharge  = late & phase & strobe_q & ~request;
+  assign sel        = sel_q & {17{~request & ~discharge}};
   assign trim_sel   = trim_sel_q & {16{~request}};
   assign margin_sel = margin_sel_q & {3{~request}};
 

@@ -5,12 +5,12 @@
 
 module noofuse_seq_cosim (
   input  logic [9:0]  din,
-  output logic [21:0] dcore,
+  output logic [22:0] dcore,
   output logic [15:0] dtrim,
   output logic [16:0] dword
 );
 
-  logic        apd, strobe, done;
+  logic        apd, strobe, discharge, done;
   logic [16:0] sel;
   logic [15:0] trim_sel, word;
   logic [2:0]  margin_sel;
@@ -24,6 +24,7 @@ module noofuse_seq_cosim (
     .cmp        (din[0]),
     .apd        (apd),
     .strobe     (strobe),
+    .discharge  (discharge),
     .sel        (sel),
     .trim_sel   (trim_sel),
     .margin_sel (margin_sel),
@@ -31,7 +32,7 @@ module noofuse_seq_cosim (
     .done       (done)
   );
 
-  assign dcore = {apd, strobe, margin_sel, sel};
+  assign dcore = {apd, strobe, discharge, margin_sel, sel};
   assign dtrim = trim_sel;
   assign dword = {word, done};
 

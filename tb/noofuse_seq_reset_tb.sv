@@ -12,7 +12,7 @@ module noofuse_seq_reset_tb;
   logic [1:0]  margin = 2'bxx;
   logic [3:0]  trim = 4'bxxxx;
   logic        cmp = 1'bx;
-  logic        apd, strobe, done;
+  logic        apd, strobe, discharge, done;
   logic [16:0] sel;
   logic [15:0] trim_sel, word;
   logic [2:0]  margin_sel;
@@ -30,11 +30,11 @@ module noofuse_seq_reset_tb;
 
   // Outputs are judged bit by bit, because Icarus 13 can report a known concatenation as unknown to
   // $isunknown.
-  localparam int BITS = 55;
+  localparam int BITS = 56;
   logic [BITS-1:0] outputs, unknown = '0;
   logic            counting = 1'b0;
 
-  assign outputs = {apd, strobe, sel, trim_sel, margin_sel, word, done};
+  assign outputs = {apd, strobe, discharge, sel, trim_sel, margin_sel, word, done};
 
   initial begin
     #0.5;
@@ -105,7 +105,7 @@ module noofuse_seq_reset_tb;
 
     $display("reset test: %0d clock cycles", cycle);
     for (int index = 0; index < BITS; index++)
-      if (unknown[index]) $display("FAIL output bit %0d of {apd, strobe, sel, trim_sel, margin_sel, word, done} was unknown", index);
+      if (unknown[index]) $display("FAIL output bit %0d of {apd, strobe, discharge, sel, trim_sel, margin_sel, word, done} was unknown", index);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
   end

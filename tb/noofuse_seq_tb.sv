@@ -10,7 +10,7 @@ module noofuse_seq_tb;
   logic [1:0]  margin = 2'b00;
   logic [3:0]  trim = 4'd7;
   logic        cmp = 1'b0;
-  logic        apd, strobe, done;
+  logic        apd, strobe, discharge, done;
   logic [16:0] sel;
   logic [15:0] trim_sel, word;
   logic [2:0]  margin_sel;
@@ -36,10 +36,23 @@ module noofuse_seq_tb;
     $display("FAIL at %0t ns: %s", $time, what);
   endtask
 
+  // discharge only in the second half of a strobe cycle, with every select low
+  int discharges = 0;
+  always @(posedge discharge) discharges++;
+  always @(negedge clk) begin
+    #1;
+    if (discharge && (|sel || !strobe)) fail("discharge with a select high or strobe low");
+    if (strobe && !apd && !discharge) fail("no discharge in the second half of a strobe cycle");
+  end
+  always @(posedge clk) begin
+    #1;
+    if (discharge) fail("discharge past the edge that ends the strobe cycle");
+  end
+
   task automatic expect_known(input string where);
-    if ($isunknown({apd, strobe, sel, trim_sel, margin_sel, word, done}))
-      fail($sformatf("unknown output %s: apd %b strobe %b sel %h trim_sel %h margin_sel %b word %h done %b",
-                     where, apd, strobe, sel, trim_sel, margin_sel, word, done));
+    if ($isunknown({apd, strobe, discharge, sel, trim_sel, margin_sel, word, done}))
+      fail($sformatf("unknown output %s: apd %b strobe %b discharge %b sel %h trim_sel %h margin_sel %b word %h done %b",
+                     where, apd, strobe, discharge, sel, trim_sel, margin_sel, word, done));
   endtask
 
   // waits for done with a bound in clock cycles, and checks that done stays low until then
@@ -76,12 +89,14 @@ module noofuse_seq_tb;
     if (!apd || done) fail("no read may start while pd is high");
 
     // first read
+    discharges = 0;
     release_pd();
     wait_done(60, cycles);
     if (word !== fuses) fail($sformatf("first read gave %h", word));
     if (cycles > 51) fail($sformatf("first read took %0d cycles", cycles));
+    if (discharges != 16) fail($sformatf("first read discharged com %0d times", discharges));
     @(posedge clk); #1;
-    if (!apd || strobe || |sel || |trim_sel || |margin_sel) fail("core left on after done");
+    if (!apd || strobe || discharge || |sel || |trim_sel || |margin_sel) fail("core left on after done");
 
     // done clears at once when pd rises, and stays low until the new read completes
     fuses = 16'h1234;
@@ -124,7 +139,7 @@ module noofuse_seq_tb;
     repeat (20) @(posedge clk);
     #60 clock_on = 1'b0;
     #100 pd = 1'b1;
-    #1 if (!apd || strobe || |sel || |trim_sel || |margin_sel) fail("stopped clock left the core on");
+    #1 if (!apd || strobe || discharge || |sel || |trim_sel || |margin_sel) fail("stopped clock left the core on");
     #1000 clock_on = 1'b1;
     #20 pd = 1'b0;
     wait_done(120, cycles);

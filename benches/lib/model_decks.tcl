@@ -33,7 +33,7 @@ proc model_decks::blocks {} {
   lappend lines "Xapd_buffer 0 0 0 vccd vccd apd $buffer"
   lappend lines "Xmirror vdda 0 iref apd com out_ref sccm_mirror"
   lappend lines "Xsel0_buffer vccd 0 0 vccd vccd sel0 $buffer"
-  lappend lines "Xmux vdda 0 apd sel0 [lrepeat 16 0]"
+  lappend lines "Xmux vdda 0 apd 0 sel0 [lrepeat 16 0]"
   lappend lines "+ [lmap index [lsequence 16] {format fuse%d $index}] cal com fuse_mux"
   lappend lines "Vfuse fuse0 0 0.3"
   foreach index [lrange [lsequence 16] 1 end] {
@@ -107,7 +107,7 @@ proc model_decks::transient {} {
   lappend lines "Vsel1 sel1_src 0 pwl(0 {vccd} 20n {vccd} 21n 0)"
   lappend lines "Xsel0_buffer sel0_src 0 0 vccd vccd sel0 $buffer"
   lappend lines "Xsel1_buffer sel1_src 0 0 vccd vccd sel1 $buffer"
-  lappend lines "Xmux vdda 0 settle_apd sel0 sel1 [lrepeat 15 0]"
+  lappend lines "Xmux vdda 0 settle_apd 0 sel0 sel1 [lrepeat 15 0]"
   lappend lines "+ [lmap index [lsequence 16] {format fuse%d $index}] cal com fuse_mux"
   foreach index [lsequence 16] {
     lappend lines "Rfuse$index fuse$index 0 [expr {$index == 0 ? {3k} : {1k}}]"
