@@ -25,13 +25,14 @@ set trim_vdd 1.8
 set trim_temp 27
 
 # Read pattern, bit 0 first: an open fuse or an intact one ahead of each fuse near the threshold.
-# Bits 8 to 15 are not read, because the transient ends at bit 7's capture.
+# Bit 0 is intact and unused, so that the wake's own settling stays out of the shift. Bits 9 to 15
+# are not read, because the transient ends at bit 8's capture.
 set open_ohm 1e6
 set intact_ohm 1e3
-set pattern {open 0.9 open 1.1 intact 0.9 intact 1.1}
-set expected {1 0 1 1 0 0 0 1}
-set shift_pairs {1 5 3 7}
-set stop_time 3.46u
+set pattern {intact open 0.9 open 1.1 intact 0.9 intact 1.1}
+set expected {0 1 0 1 1 0 0 0 1}
+set shift_pairs {2 6 4 8}
+set stop_time 3.66u
 
 # Nominal part's threshold at the corner, trimmed as the trim bench trims it
 proc nominal_threshold {} {
