@@ -12,4 +12,4 @@ Nothing drives either node once `apd` rises, so they are left where coupling fro
 
 ## Fix
 
-Each node now has a minimum NMOS (0.42/0.15 um) to vss, gated by `apd`: one in `fuse_mux` on `com` and one in `ref_leg` on `sense`, so that the comparator inputs keep equal loads. Off at ff, 1.98 V and 85 C each leaks 28 pA at 1.98 V and 6 pA at 0.6 V, a millionth of the 50 uA leg. The same read gave a charge of 0.0002 pC into bit 0 at wake, and the peak fuse current of the read moved to the bit change after the open fuse (602 uA into bit 2's 1.5 kOhm fuse). The clamp on `sense` is drawn in the reference leg's free slot right of `margin0`. The mux is not drawn yet, so its clamp is schematic only.
+Each node now has a minimum NMOS (0.42/0.15 um) to vss, gated by `apd`: one in `fuse_mux` on `com` and one in `ref_leg` on `sense`, so that the comparator inputs keep equal loads. Off at ff, 1.98 V and 85 C each leaks 28 pA at 1.98 V and 6 pA at 0.6 V, under a millionth of the 50 uA leg. At wake bit 0 then took no charge above its read current (under 1e-9 pC), and the peak fuse current of the read moved to the bit change after the open fuse (602 uA into bit 2's 1.5 kOhm fuse). The clamp on `sense` is drawn in the reference leg's free slot right of `margin0`. The mux is not drawn yet, so its clamp is schematic only.
