@@ -44,9 +44,9 @@ Xchannel16 vdda vss sel16 com cal fuse_mux_gate
 
 * power-down clamp
 * Holds com at vss while the core is off. Floating, com charges above vdda and dumps that into
-* bit 0's fuse at wake. Minimum size, because it only holds the node: off at ff, 1.98 V and 85 C
-* it leaks 28 pA at 1.98 V and 6 pA at 0.6 V, under a millionth of the 50 uA leg. ref_leg carries
-* the same device on sense, so the two inputs keep equal loads.
+* bit 0's fuse at wake. Minimum size, because it only holds the node: off at ff, 1.98 V and
+* 85 C it leaks 28 pA at 1.98 V and 6 pA at 0.6 V, under a millionth of the 50 uA leg. ref_leg
+* carries the same device on sense, so the two inputs keep equal loads.
 XCLAMP com apd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * discharge after each decision
