@@ -4,11 +4,13 @@
 // flows through the mux channel into the selected fuse, and the reference current flows down the
 // 52-unit string into the selected trim gate. At the strobe the comparator weighs com against the
 // sense tap less its input offset, and its SR latch holds the answer until the next decision.
+// While discharge is high com is shorted to vss, so the next channel settles from 0 V.
 `timescale 1ns / 1ps
 
 module noofuse_core_model (
   input  logic        apd,
   input  logic        strobe,
+  input  logic        discharge,
   input  logic [16:0] sel,
   input  logic [15:0] trim_sel,
   input  logic [2:0]  margin_sel,
@@ -195,9 +197,9 @@ module noofuse_core_model (
   endfunction
 
   // comparator
-  // A strobe with the core unpowered, still waking, on a select that is not one-hot or on a node
-  // still settling has no defined answer. So has a strobe that falls before the decision, or
-  // apd rising during it.
+  // A strobe with the core unpowered, still waking, on a select that is not one-hot, with com
+  // discharged or on a node still settling has no defined answer. So has a strobe that falls
+  // before the decision, or apd rising during it.
   function automatic logic decide();
     int channel = hot_index(sel, 17);
     int margin = hot_index({14'b0, margin_sel}, 3);
@@ -207,6 +209,7 @@ module noofuse_core_model (
       $fatal(1, "core model: a decision with no parameter file loaded");
     end
     if (apd !== 1'b0 || $realtime - wake_start < wake_ns) return 1'bx;
+    if (discharge !== 1'b0) return 1'bx;
     if (channel < 0 || margin < 0 || code < 0) return 1'bx;
     if ($realtime - select_start < settle_ns) return 1'bx;
     ohms = fuse_ohm[channel];
@@ -218,7 +221,7 @@ module noofuse_core_model (
     if (apd === 1'b0) wake_start = $realtime;
   end
 
-  always @(sel or trim_sel or margin_sel) begin
+  always @(sel or trim_sel or margin_sel or discharge) begin
     select_start = $realtime;
   end
 

@@ -7,6 +7,7 @@ module noofuse_core_model_console;
 
   logic        apd = 1'b1;
   logic        strobe = 1'b0;
+  logic        discharge = 1'b0;
   logic [16:0] sel = '0;
   logic [15:0] trim_sel = '0;
   logic [2:0]  margin_sel = '0;

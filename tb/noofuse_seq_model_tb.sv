@@ -17,7 +17,7 @@ module noofuse_seq_model_tb;
   logic        pd = 1'b0;
   logic [1:0]  margin = 2'b00;
   logic [3:0]  trim = 4'd7;
-  logic        cmp, apd, strobe, done;
+  logic        cmp, apd, strobe, discharge, done;
   logic [16:0] sel;
   logic [15:0] trim_sel, word;
   logic [2:0]  margin_sel;
@@ -27,6 +27,7 @@ module noofuse_seq_model_tb;
   noofuse_core_model core (
     .apd        (apd),
     .strobe     (strobe),
+    .discharge  (discharge),
     .sel        (sel),
     .trim_sel   (trim_sel),
     .margin_sel (margin_sel),
@@ -248,7 +249,7 @@ module noofuse_seq_model_tb;
       0: check_name = "core not powered down or done high while pd is high or rst_n is low";
       1: check_name = "word not cleared while rst_n is low";
       2: check_name = "strobe high with apd high";
-      3: check_name = "select group not one-hot during a read";
+      3: check_name = "select group not one-hot during a read, or discharge with a select or without strobe";
       4: check_name = "margin_sel or trim_sel differs from the trim map";
       5: check_name = "apd low longer than a read";
       6: check_name = "done high during a read";
@@ -264,12 +265,15 @@ module noofuse_seq_model_tb;
     forever begin
       violated = '0;
       if (pd !== 1'b0 || rst_n !== 1'b1)
-        violated[0] = apd !== 1'b1 || strobe !== 1'b0 || sel !== '0 || trim_sel !== '0
+        violated[0] = apd !== 1'b1 || strobe !== 1'b0 || discharge !== 1'b0 || sel !== '0 || trim_sel !== '0
                       || margin_sel !== '0 || done !== 1'b0;
       violated[1] = rst_n === 1'b0 && word !== '0;
       violated[2] = strobe === 1'b1 && apd !== 1'b0;
       if (apd === 1'b0) begin
-        violated[3] = $countones(sel) != 1 || $countones(trim_sel) != 1 || $countones(margin_sel) != 1;
+        // com is discharged in the second half of each strobe, with every fuse select low
+        violated[3] = (discharge === 1'b1 ? sel !== '0 || strobe !== 1'b1
+                                           : discharge !== 1'b0 || $countones(sel) != 1)
+                      || $countones(trim_sel) != 1 || $countones(margin_sel) != 1;
         violated[4] = margin_sel !== expected_margin_sel(read_margin)
                       || trim_sel !== expected_trim_sel(read_margin, read_trim);
         violated[5] = cycle - apd_fell_cycle >= READ_CYCLES;
@@ -285,7 +289,7 @@ module noofuse_seq_model_tb;
       end else begin
         violated[8] = word_changed;
       end
-      violated[9] = reset_seen && (^{apd, strobe, sel, trim_sel, margin_sel, word, done}) === 1'bx;
+      violated[9] = reset_seen && (^{apd, strobe, discharge, sel, trim_sel, margin_sel, word, done}) === 1'bx;
 
       for (int index = 0; index < CHECKS; index++)
         if (violated[index] && (!was_violated[index] || index == 8))
@@ -294,7 +298,7 @@ module noofuse_seq_model_tb;
       was_violated = violated;
       sampled_word = word;
       sampled_at = $realtime;
-      @(pd or rst_n or apd or strobe or sel or trim_sel or margin_sel or word or done or holding or cycle);
+      @(pd or rst_n or apd or strobe or discharge or sel or trim_sel or margin_sel or word or done or holding or cycle);
       #0.5;
     end
   end

@@ -5,6 +5,7 @@ module model_timing_bench;
 
   logic        apd = 1'b1;
   logic        strobe = 1'b0;
+  logic        discharge = 1'b0;
   logic [16:0] sel = 17'b1;
   logic [15:0] trim_sel = 16'b1 << 7;
   logic [2:0]  margin_sel = 3'b010;
