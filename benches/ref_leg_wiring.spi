@@ -55,6 +55,7 @@ Xmargin0_buffer margin0_pin 0 0 vccd vccd margin_sel0 sky130_fd_sc_hd__buf_2
 Xmargin1_buffer margin1_pin 0 0 vccd vccd margin_sel1 sky130_fd_sc_hd__buf_2
 Xmargin2_buffer margin2_pin 0 0 vccd vccd margin_sel2 sky130_fd_sc_hd__buf_2
 
-Xleg vdda 0 top margin_sel0 margin_sel1 margin_sel2
+* apd low: the sense clamp off
+Xleg vdda 0 0 top margin_sel0 margin_sel1 margin_sel2
 + trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_sel5 trim_sel6 trim_sel7
 + trim_sel8 trim_sel9 trim_sel10 trim_sel11 trim_sel12 trim_sel13 trim_sel14 trim_sel15 sense ref_leg
