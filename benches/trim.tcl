@@ -25,16 +25,26 @@ set bracket {0.6 1.6}
 set trim_vdd 1.8
 set trim_temp 27
 
+# Narrow brackets, in percent either side of the expected threshold. They cover the corner
+# drift of the normal tap, and what scaling from the normal threshold misses at the others.
+set spread_pct [dict create normal 5.0 untrimmed 1.5 low 6.0 high 3.0]
+
 set deck [file join $folder trim.sp]
 trim_core::write_deck $deck "noofuse trim bench" $root $header $netlist
 set session [spice_session::open_deck $deck [file join $folder trim.log]]
 spice_session::command $session "set num_threads=1"
 
-proc threshold {margin code} {
-  global session targets bracket resolution_pct
+# Threshold in Ohm at one tap and code, expected from the normal one at its code
+proc threshold {margin code spread {normal_ohm {}} {normal_code {}}} {
+  global session targets bracket resolution_pct spread_pct
   set target [dict get $targets $margin]
-  set ohms [trim_core::threshold $session $margin $code $target $bracket $resolution_pct]
-  return [trim_search::error_pct $ohms $target]
+  if {$normal_ohm eq ""} {
+    set expected $target
+  } else {
+    set expected [trim_core::expected $normal_ohm $normal_code $margin $code]
+  }
+  return [trim_core::threshold $session $margin $code $target $bracket $resolution_pct \
+    $expected [dict get $spread_pct $spread]]
 }
 
 set status [catch {
@@ -42,11 +52,21 @@ set status [catch {
   set code [trim_search::calibrate [list trim_core::code_read $session $calibration_ohm]]
 
   trim_core::conditions $session $vdd $temp
+  set normal [threshold normal $code normal]
+  # at code 7 the untrimmed threshold is the normal one
+  if {$code == $nominal_code} {
+    set untrimmed $normal
+  } else {
+    set untrimmed [threshold normal $nominal_code untrimmed $normal $code]
+  }
+  set low [threshold low [trim_map::code low $code] low $normal $code]
+  set high [threshold high [trim_map::code high $code] high $normal $code]
+
   set figures [dict create]
-  dict set figures threshold_error_pct [threshold normal $code]
-  dict set figures untrimmed_error_pct [threshold normal $nominal_code]
-  dict set figures margin_low_error_pct [threshold low [trim_map::code low $code]]
-  dict set figures margin_high_error_pct [threshold high [trim_map::code high $code]]
+  dict set figures threshold_error_pct [trim_search::error_pct $normal [dict get $targets normal]]
+  dict set figures untrimmed_error_pct [trim_search::error_pct $untrimmed [dict get $targets normal]]
+  dict set figures margin_low_error_pct [trim_search::error_pct $low [dict get $targets low]]
+  dict set figures margin_high_error_pct [trim_search::error_pct $high [dict get $targets high]]
   dict set figures trim_code $code
 } message]
 

@@ -87,3 +87,38 @@ check "a live strobe whose latch never flips fails at the capture point" {
 check "a set output whose cmp never follows fails" {
   expect_error {stand_in_read decision_stuck {setp_fall 20n cmp_start 1.8 cmp_end 1.8}} "*cmp disagrees*"
 }
+
+check "the latch level at the start of the strobe" {
+  strobe_decision::start_level 1.79 1 1.8
+  strobe_decision::start_level 0.01 0 1.8
+  expect_error {strobe_decision::start_level 0.01 1 1.8} "*does not hold cmp = 1*"
+  expect_error {strobe_decision::start_level 1.79 0 1.8} "*does not hold cmp = 0*"
+  expect_error {strobe_decision::start_level 0.9 1 1.8} "*does not hold cmp = 1*cmp = 0.900 V*"
+  expect_error {strobe_decision::start_level 0.9 0 1.8} "*does not hold cmp = 0*"
+}
+
+proc held_read {name params held} {
+  set session [stand_in_session $name $params]
+  set status [catch {
+    strobe_decision::read $session {setp_b v(setp_b) setn_b v(setn_b) cmp v(cmp)} 1.8 0.1n 102n 0.5n $held
+  } message]
+  spice_session::close_deck $session
+  if {$status} {
+    error $message
+  }
+  return $message
+}
+
+check "a live strobe from a held 1 resets, and one from a held 0 sets" {
+  expect_equal [held_read decision_held_one {setp_fall 30n cmp_start 1.8 cmp_end 0 cmp_move 33n} 1] 0
+  expect_equal [held_read decision_held_zero {setn_fall 30n cmp_start 0 cmp_end 1.8 cmp_move 33n} 0] 1
+}
+
+check "a live strobe that does not start from the held level fails" {
+  expect_error {held_read decision_not_held {setp_fall 30n cmp_start 0 cmp_end 0 cmp_move 33n} 1} "*does not hold cmp = 1*"
+  expect_error {held_read decision_not_reset {setp_fall 30n cmp_start 1.8 cmp_end 0 cmp_move 33n} 0} "*does not hold cmp = 0*"
+}
+
+check "a latch held at 1 that cannot reset fails" {
+  expect_error {held_read decision_stuck_one {setp_fall 30n cmp_start 1.8 cmp_end 1.8} 1} "*cmp disagrees*"
+}

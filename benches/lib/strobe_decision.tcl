@@ -57,33 +57,44 @@ proc strobe_decision::classify {setp_b setn_b cmp supply} {
 # One strobe in a live ngspice session. The transient stops as soon as one set output has fallen,
 # the other is high and cmp has followed, because the latch holds all three to the capture point.
 # Only a strobe with no such state runs on to the capture point, and then fails in classify.
-# nodes holds the vector names of setp_b, setn_b and cmp.
-proc strobe_decision::read {session nodes supply step capture} {
+# nodes holds the vector names of setp_b, setn_b and cmp. The run and the levels at its last
+# point, which may be its first when a set output is low from the start, come back in one
+# exchange with ngspice. With held given (0 or 1), cmp must start at that level.
+proc strobe_decision::read {session nodes supply step capture {max_step {}} {held {}}} {
   variable pause_notes
   set low [expr {0.1 * $supply}]
   set high [expr {0.9 * $supply}]
   set setp_b [dict get $nodes setp_b]
   set setn_b [dict get $nodes setn_b]
   set cmp [dict get $nodes cmp]
-
-  spice_session::command $session "stop when $setn_b < $low when $setp_b > $high when $cmp > $high"
-  spice_session::command $session "stop when $setp_b < $low when $setn_b > $high when $cmp < $low"
-  set status [catch {spice_session::command $session "tran $step $capture" $pause_notes} lines]
-  spice_session::command $session "delete all"
-  if {$status} {
-    error $lines
+  set run "tran $step $capture"
+  if {$max_step ne ""} {
+    append run " 0 $max_step"
   }
+
+  set commands [list \
+    "stop when $setn_b < $low when $setp_b > $high when $cmp > $high" \
+    "stop when $setp_b < $low when $setn_b > $high when $cmp < $low" \
+    $run \
+    "delete all" \
+    "let decision_last = length(time) - 1" \
+    "print $setp_b\[decision_last\] $setn_b\[decision_last\] $cmp\[decision_last\] $cmp\[0\]"]
+  set lines [spice_session::command $session [join $commands \n] $pause_notes]
   halted $lines
 
-  # last point of the run, which may be its first when a set output is low from the start
-  set lines [spice_session::command $session "let decision_points = length(time)"]
-  set points [dict get [spice_session::values [spice_session::command $session "print decision_points"] decision_points] decision_points]
-  set last [expr {$points > 1 ? "\[[expr {int($points) - 1}]\]" : ""}]
-  set levels {}
-  foreach {name vector} [list setp_b $setp_b setn_b $setn_b cmp $cmp] {
-    spice_session::command $session "let decision_level = $vector$last"
-    set found [spice_session::values [spice_session::command $session "print decision_level"] decision_level]
-    lappend levels [dict get $found decision_level]
+  set names [lmap vector [list $setp_b $setn_b $cmp] {string cat $vector {[decision_last]}}]
+  set start "$cmp\[0\]"
+  set found [spice_session::values $lines [concat $names [list $start]]]
+  if {$held ne ""} {
+    start_level [dict get $found $start] $held $supply
   }
-  return [classify {*}$levels $supply]
+  return [classify {*}[lmap name $names {dict get $found $name}] $supply]
+}
+
+# The latch must hold cmp at the given level when the strobe starts
+proc strobe_decision::start_level {cmp held supply} {
+  set level [expr {$held ? $cmp > 0.9 * $supply : $cmp < 0.1 * $supply}]
+  if {!$level} {
+    error [format "latch does not hold cmp = %d when the strobe starts (cmp = %.3f V)" $held $cmp]
+  }
 }

@@ -1,0 +1,81 @@
+# The trim core's expected thresholds, and its two circuits on stand-in decks
+
+source [file join $root benches lib spice_session.tcl]
+source [file join $root benches lib strobe_decision.tcl]
+source [file join $root benches lib trim_core.tcl]
+
+check "expected thresholds scale with the reference units" {
+  expect_near [trim_core::expected 3000.0 7 low 7] 1500.0 1e-9
+  expect_near [trim_core::expected 3000.0 7 high 7] 6000.0 1e-9
+  expect_near [trim_core::expected 3136.4 8 normal 7] 3000.03 0.01
+  expect_near [trim_core::expected 3000.0 7 normal 9] 3272.73 0.01
+  expect_near [trim_core::expected 2800.0 4 low 5] 1326.32 0.01
+  expect_near [trim_core::expected 3300.0 10 high 13] 6600.0 1e-9
+}
+
+check "expected thresholds refuse garbled input" {
+  expect_error {trim_core::expected 3000.0 7 low 16} "*not one of 0 to 15*"
+  expect_error {trim_core::expected 3000.0 x normal 7} "*not one of 0 to 15*"
+  expect_error {trim_core::expected abc 7 normal 7} "*not a resistance*"
+  expect_error {trim_core::expected -3000 7 normal 7} "*not a resistance*"
+  expect_error {trim_core::expected 3000.0 7 middle 7} "*no margin named middle*"
+}
+
+# Two one-resistor decks standing in for the trim deck and its held-one companion
+proc stand_in_decks {name second_title} {
+  global root
+  set folder [file join $root build tests]
+  file mkdir $folder
+  set decks {}
+  foreach {suffix title} [list {} "trim core stand-in" _held_one $second_title] {
+    set deck [file join $folder $name$suffix.sp]
+    set channel [open $deck w]
+    puts $channel $title
+    puts $channel "Vsupply supply 0 1"
+    puts $channel "Rfuse0 supply 0 1k"
+    puts $channel ".end"
+    close $channel
+    lappend decks $deck
+  }
+  return $decks
+}
+
+check "both circuits are loaded, told apart and altered together" {
+  lassign [stand_in_decks trim_core_pair "trim core stand-in, latch holding 1"] deck companion
+  set trim_core::held_one_deck $companion
+  set session [spice_session::open_deck $deck [file join [file dirname $deck] trim_core_pair.log]]
+  set status [catch {
+    set circuits [dict get [trim_core::circuits $session] circuits]
+    expect_equal [dict get $circuits 1] 1
+    expect_equal [dict get $circuits 0] 2
+    trim_core::everywhere $session {{alter rfuse0 = 2k}} 1
+    set resistances {}
+    foreach number {1 2} {
+      set lines [spice_session::command $session "setcirc $number\nop\nprint i(vsupply)"]
+      lappend resistances [expr {-1.0 / [dict get [spice_session::values $lines i(vsupply)] i(vsupply)]}]
+    }
+    expect_near [lindex $resistances 0] 2000.0 1e-6
+    expect_near [lindex $resistances 1] 2000.0 1e-6
+  } message]
+  spice_session::close_deck $session
+  if {$status} {
+    error $message
+  }
+}
+
+check "a companion that is missing or not told apart fails" {
+  lassign [stand_in_decks trim_core_same "trim core stand-in"] deck companion
+  set trim_core::held_one_deck $companion
+  set session [spice_session::open_deck $deck [file join [file dirname $deck] trim_core_same.log]]
+  set status [catch {trim_core::circuits $session} message]
+  spice_session::close_deck $session
+  expect_equal $status 1
+  expect_equal [string match "*does not list both circuits*" $message] 1
+
+  set trim_core::held_one_deck [file join [file dirname $deck] no_such_deck.sp]
+  set session [spice_session::open_deck $deck [file join [file dirname $deck] trim_core_missing.log]]
+  set status [catch {trim_core::circuits $session} message]
+  spice_session::close_deck $session
+  expect_equal $status 1
+  expect_equal [string match "*no deck written*" $message] 1
+}
