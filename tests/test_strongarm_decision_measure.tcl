@@ -23,8 +23,8 @@ proc decision_case {name parameters} {
   return [split $output \n]
 }
 
-proc decision_ns {name parameters} {
-  return [dict get [spice_session::values [decision_case $name $parameters] decision_ns] decision_ns]
+proc decision_ns {name parameters {figure decision_ns}} {
+  return [dict get [spice_session::values [decision_case $name $parameters] $figure] $figure]
 }
 
 # The stand-in's set outputs cross 50% 0.5 ns after their fall times, and the strobe pin at
@@ -64,6 +64,34 @@ check "cmp that disagrees with the first decision gives no figure" {
 check "cmp that disagrees with the second decision gives no figure" {
   set lines [decision_case decision_cmp_second {cmp2=1.8}]
   expect_error {spice_session::values $lines decision_ns} "*missing*"
+}
+
+# Strobes 3 and 4 cross 50% at 450.5 ns and 650.5 ns, so falls at 462 ns and 660 ns are 12 ns and
+# 10 ns.
+check "the high-tap decision time is the slower of strobes 3 and 4, either one slower" {
+  expect_near [decision_ns decision_high {} decision_high_ns] 12.0 0.02
+  expect_near [decision_ns decision_high_second {setn_fall3=455n setp_fall4=675n} decision_high_ns] 25.0 0.02
+  expect_near [decision_ns decision_high_first {setn_fall3=470n setp_fall4=656n} decision_high_ns] 20.0 0.02
+}
+
+check "the two pairs of strobes give their own figures" {
+  set lines [decision_case decision_pairs {setn_fall1=80n setn_fall3=455n setp_fall4=656n}]
+  expect_near [dict get [spice_session::values $lines decision_ns] decision_ns] 30.0 0.02
+  expect_near [dict get [spice_session::values $lines decision_high_ns] decision_high_ns] 6.0 0.02
+}
+
+check "a wrong decision in strobe 3 or 4 gives no high-tap figure" {
+  set lines [decision_case decision_high_swapped {setn_fall3=1 setp_fall3=462n}]
+  expect_error {spice_session::values $lines decision_high_ns} "*missing*"
+  expect_near [dict get [spice_session::values $lines decision_ns] decision_ns] 12.0 0.02
+  set lines [decision_case decision_high_cmp {cmp4=1.8}]
+  expect_error {spice_session::values $lines decision_high_ns} "*missing*"
+}
+
+check "two strobes give no high-tap figure" {
+  set lines [decision_case decision_two_strobes {strobes=2}]
+  expect_error {spice_session::values $lines decision_high_ns} "*missing*"
+  expect_near [dict get [spice_session::values $lines decision_ns] decision_ns] 12.0 0.02
 }
 
 check "a single strobe gives no figure" {
