@@ -59,7 +59,8 @@ proc strobe_decision::classify {setp_b setn_b cmp supply} {
 # Only a strobe with no such state runs on to the capture point, and then fails in classify.
 # nodes holds the vector names of setp_b, setn_b and cmp. The run and the levels at its last
 # point, which may be its first when a set output is low from the start, come back in one
-# exchange with ngspice. With held given (0 or 1), cmp must start at that level.
+# exchange with ngspice. With held given (0 or 1), cmp must start at that level. The plots of
+# earlier runs are dropped first, because every node is kept at every point.
 proc strobe_decision::read {session nodes supply step capture {max_step {}} {held {}}} {
   variable pause_notes
   set low [expr {0.1 * $supply}]
@@ -73,6 +74,7 @@ proc strobe_decision::read {session nodes supply step capture {max_step {}} {hel
   }
 
   set commands [list \
+    "destroy all" \
     "stop when $setn_b < $low when $setp_b > $high when $cmp > $high" \
     "stop when $setp_b < $low when $setn_b > $high when $cmp < $low" \
     $run \
