@@ -1,0 +1,122 @@
+# Trim bench cost
+
+The trim bench trims one part at 1.8 V and 27 C and then reads four thresholds at the corner
+(normal, untrimmed, low margin, high margin). Every read is one decision of the whole core on the
+trim fixture (3309 circuit equations): we alter the fuse or calibration resistor, let ngspice find
+the operating point, and run a transient through the real strobe that `stop when` ends as soon as
+exactly one set output is low with cmp agreeing. CI runs the bench 126 times (40 mismatch samples
+at tt, slow and fast, and 6 at fs_hot), so its CPU time is most of the CI budget.
+
+## Where the time went
+
+We profiled the bench at tt on the nominal part with ngspice's `rusage all` after the last read,
+with the same `.spiceinit` that signoff writes, on the extracted mirror, reference leg and
+comparator and the schematic mux. Tcl and the pipe are what is left of the process's CPU time.
+
+| | before | after |
+|---|---|---|
+| decisions (transients) | 42 | 21 (25 when the code is not 0111) |
+| time points per decision | 202 | 121 |
+| transient Newton iterations | 23,034 | 7,125 |
+| matrix load | 31.4 s | 7.5 s |
+| factor and solve | 8.1 s | 1.5 s |
+| whole transient analysis | 50.8 s | 13.1 s |
+| reading the deck | 2.1 s | 4.1 s (two circuits) |
+| process CPU (tclsh and ngspice) | 57.1 s | 16.6 s |
+
+Before the change the step was the whole story. A transient of `tran 0.1n 102n` is held by ngspice
+to a 0.1 ns internal step, because ngspice takes the print step as the step limit when it is
+below a fiftieth of the run, so a decision 20 ns after the strobe costs 200 points whatever the
+truncation error allows. Loading the 588 MOS devices took 62% of the analysis, and the Tcl side
+and the pipe took about 4 s.
+
+## What changed
+
+| change | saving, measured on its own |
+|---|---|
+| step limit 0.2 ns (`tran 0.1n 102n 0 0.2n`) | 48% of the time points (slow sample 5, 8 reads, 3639 to 1904) |
+| KLU in place of Sparse 1.3 (`.option klu`) | 27% of the analysis (6 reads, 6.6 s to 4.8 s) |
+| calibration reads its end codes only when the search closes on one | 2 of 6 calibration reads |
+| thresholds searched from a narrow bracket around the expected figure | 9 reads to 4 to 6 a threshold |
+| untrimmed threshold taken from the normal one when the code is 0111 | one whole search |
+| one exchange with ngspice per decision, no initial solution printed | 13 exchanges to 2 a decision |
+| earlier plots dropped before each decision | uncertain (one pair of runs on a busy machine, 20.3 s and 15.0 s) |
+
+The expected threshold of the normal tap is its target, with a bracket of 5% either side. The
+others are scaled from the measured normal threshold by the reference units above the trim tap
+(11, 22 and 44 units of 136.4 Ohm at code 0111, one unit a code), with 1.5% for the untrimmed
+read, 6% for the low margin and 3% for the high margin. These cover what the scaling missed on the 15 samples
+of the old runs below (at most 0.7%, 5.7% and 2.5%). A part beyond them costs about eight more
+reads, never a failure. When a search closes on a narrow end, that
+end is read, and if the threshold lies beyond it the bracket steps outwards, twice as far each
+time, until it holds the threshold or reaches the 0.6 to 1.6 bracket of the old search, whose
+ends fail as before. No sample in the 15 runs below needed to widen. Every read still goes through
+the real strobe, and the search still stops at 0.2%.
+
+Two candidates were dropped. A 0.5 ns step limit saved another half of the points, but moved a
+threshold by 0.09% (slow sample 5, low margin, searched to 0.02%: 1458.85 Ohm at 0.1 ns, 1458.69
+Ohm at 0.2 ns, 1457.76 Ohm at 0.25 ns and 1457.60 Ohm at 0.5 ns), and it took the old-against-new
+difference to 0.26%. Driving the fifteen select lines that never move (sel1 to sel15) from one
+shared kit buffer removes 84 of the 588 MOS devices, but it changes every sample: the kit draws
+each device's mismatch in netlist order, so the core's devices get other draws and tt sample 1
+moved from -0.83% to +1.15%. The fixture is therefore unchanged.
+
+## Decisions from a held 1
+
+The operating point leaves the comparator's SR latch with cmp = 0, so every decision used to
+start from 0, and a latch that cannot return from 1 to 0 passed. The deck is now loaded twice in
+the same ngspice process, as two circuits that differ only in a `.nodeset` of the latch (q, qb
+and cmp) at cmp = 0 or cmp = 1, and reads alternate between them. Every alter goes to both
+circuits in the same exchange. Each read checks that cmp starts at the held level, and is then
+judged as before. The cost is the second deck read (about 2 s), since the operating point still
+settles the inputs fully.
+
+A latch whose reset pull-up never turns on (`tests/faults/strongarm_latch_no_reset.patch`, applied
+to a copy and run with `--schematic`) now fails both samples at tt with `rfuse0 = 2927.7 Ohm, latch
+holding 1: cmp disagrees with the set output that fell`. The old bench passed the same copy.
+
+## Old and new thresholds
+
+Each figure is the error in percent from the tap's target, from `signoff sim
+signoff/noofuse.toml trim --corner tt,slow,fast --samples 5 -j 2 --out DIR` at the commit before
+this change and with the 0.2 ns step limit, on the extracted mirror, reference leg and comparator
+and the schematic mux. The last column is the largest ratio between old and new thresholds of the
+row. Both searches stop at 0.2%, each within 0.1% of its own transition, so a difference up to
+0.2% is the resolution.
+
+| run | code old | code new | threshold old | new | untrimmed old | new | low old | new | high old | new | largest difference |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | 7 | 7 | -0.7927 | -0.8351 | -0.7927 | -0.8351 | -1.738 | -1.644 | 0.1621 | 0.1777 | 0.096% |
+| tt 2 | 6 | 6 | -1.172 | -1.137 | 3.28 | 3.474 | -0.6025 | -0.6488 | -3.233 | -3.215 | 0.188% |
+| tt 3 | 7 | 7 | -0.02963 | 0.07626 | -0.02963 | 0.07626 | 2.295 | 2.38 | -0.6025 | -0.5687 | 0.106% |
+| tt 4 | 8 | 8 | 1.904 | 1.769 | -2.861 | -2.746 | 2.295 | 2.303 | 4.074 | 3.954 | 0.132% |
+| tt 5 | 7 | 7 | -2.114 | -2.187 | -2.114 | -2.187 | -3.418 | -3.337 | -1.172 | -1.188 | 0.084% |
+| slow 1 | 5 | 5 | 0.3541 | 0.3819 | 10.44 | 10.32 | -0.221 | -0.2558 | 1.126 | 1.22 | 0.109% |
+| slow 2 | 4 | 4 | -1.172 | -1.137 | 13.88 | 13.73 | -1.55 | -1.531 | -2.861 | -2.857 | 0.132% |
+| slow 3 | 5 | 5 | -0.221 | -0.2284 | 9.599 | 9.647 | 0.5466 | 0.5925 | -0.221 | -0.3206 | 0.100% |
+| slow 4 | 5 | 5 | -1.927 | -2.037 | 8.346 | 8.262 | -6.87 | -6.822 | 0.5466 | 0.4366 | 0.112% |
+| slow 5 | 5 | 5 | -1.55 | -1.438 | 8.554 | 8.519 | -2.675 | -2.775 | -0.221 | -0.2473 | 0.114% |
+| fast 1 | 11 | 11 | 3.082 | 3.018 | -12.91 | -12.91 | 1.904 | 1.991 | 4.074 | 4.07 | 0.085% |
+| fast 2 | 9 | 9 | -0.221 | -0.07621 | -7.935 | -7.976 | 5.479 | 5.63 | -2.302 | -2.357 | 0.145% |
+| fast 3 | 10 | 10 | 1.126 | 1.15 | -10.54 | -10.57 | 8.346 | 8.405 | -0.02963 | -0.05729 | 0.054% |
+| fast 4 | 11 | 11 | 1.709 | 1.769 | -14.56 | -14.61 | -1.927 | -1.96 | 3.478 | 3.571 | 0.090% |
+| fast 5 | 11 | 11 | 2.099 | 2.235 | -13.74 | -13.73 | 1.514 | 1.401 | 3.082 | 3.089 | 0.133% |
+
+Every code is the same, and the largest difference is 0.188% (tt sample 2, untrimmed).
+
+## CPU of one run
+
+CPU of the bench alone (tclsh and ngspice, user and system) on the nominal part, run by hand with
+signoff's environment and `.spiceinit` on the header and netlists of `signoff sim
+signoff/noofuse.toml trim --corner C --samples 0 -j 1`. The last two columns are that whole
+command under `/usr/bin/time`, extraction included, measured before the earlier plots were
+dropped. The machine was shared with other jobs, so figures move by a few seconds between runs.
+
+| corner | bench before | bench after | after, share | signoff sim before | signoff sim after |
+|---|---|---|---|---|---|
+| tt | 57.1 s | 16.7 s | 29% | 76.6 s | 33.3 s |
+| slow | 67.7 s | 27.2 s | 40% | 86.0 s | 38.9 s |
+| fast | 53.4 s | 18.5 s | 35% | 57.3 s | 33.5 s |
+
+Slow is the slowest corner, because its decisions take longest (about 190 points each at the 0.2
+ns limit). Every sample of the 15 runs took 25 decisions, or 21 when the code was 0111.
