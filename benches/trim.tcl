@@ -27,7 +27,8 @@ set trim_temp 27
 
 # Narrow brackets, in percent either side of the expected threshold. They cover the corner
 # drift of the normal tap, and what scaling from the normal threshold misses at the others.
-set spread_pct [dict create normal 5.0 untrimmed 1.5 low 6.0 high 3.0]
+# Each is just inside the widest that 6, 4, 6 and 5 bisection steps bring down to 0.2%.
+set spread_pct [dict create normal 6.5 untrimmed 1.6 low 6.5 high 3.2]
 
 set deck [file join $folder trim.sp]
 trim_core::write_deck $deck "noofuse trim bench" $root $header $netlist

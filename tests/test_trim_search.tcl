@@ -82,10 +82,21 @@ check "a narrow search lands within the resolution in fewer reads" {
   expect_equal $::reads 6
 }
 
+check "the trim bench's spreads take 6, 4 and 5 reads" {
+  foreach {spread reads} {6.5 6 1.6 4 3.2 5} {
+    set ::reads 0
+    expect_near [trim_search::threshold_near {fake_fuse_read 3010} 3000 $spread 1800 4800 0.2] 3010 3.01
+    expect_equal $::reads $reads
+  }
+}
+
 check "a narrow search widens past either narrow end" {
   set ::reads 0
   expect_near [trim_search::threshold_near {fake_fuse_read 3400} 3000 3 1800 4800 0.2] 3400 3.4
-  expect_equal $::reads 14
+  expect_equal $::reads 15
+  set ::reads 0
+  expect_near [trim_search::threshold_near {fake_fuse_read 3100} 3000 3 1800 4800 0.2] 3100 3.1
+  expect_equal $::reads 11
   expect_near [trim_search::threshold_near {fake_fuse_read 2600} 3000 3 1800 4800 0.2] 2600 2.6
   expect_near [trim_search::threshold_near {fake_fuse_read 3092} 3000 3 1800 4800 0.2] 3092 3.1
   expect_near [trim_search::threshold_near {fake_fuse_read 2913} 3000 3 1800 4800 0.2] 2913 2.9

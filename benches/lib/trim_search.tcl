@@ -61,8 +61,8 @@ proc trim_search::threshold {read low high resolution_pct} {
 
 # The same search started in a narrow bracket, spread_pct either side of the expected threshold
 # and clipped to low and high. When it closes on a narrow end, that end is read, and if the
-# threshold lies beyond it the bracket steps outwards, twice as far each time and reading only
-# its new end, until it holds the threshold or reaches low or high. Only the wide ends can fail,
+# threshold lies beyond it the bracket steps outwards, first by the spread and then twice as far
+# each time, reading only its new end, until it holds the threshold or reaches low or high. Only the wide ends can fail,
 # as in threshold.
 proc trim_search::threshold_near {read expected spread_pct low high resolution_pct} {
   if {!($low > 0 && $high > $low && $resolution_pct > 0 && $spread_pct > 0)} {
@@ -99,8 +99,8 @@ proc trim_search::threshold_near {read expected spread_pct low high resolution_p
           }
           set upper $lower
           set upper_known 1
-          set factor [expr {$factor * $factor}]
           set lower [expr {max($lower / $factor, $low)}]
+          set factor [expr {$factor * $factor}]
           if {[{*}$read $lower] == 0} break
         }
         continue
@@ -117,8 +117,8 @@ proc trim_search::threshold_near {read expected spread_pct low high resolution_p
           }
           set lower $upper
           set lower_known 1
-          set factor [expr {$factor * $factor}]
           set upper [expr {min($upper * $factor, $high)}]
+          set factor [expr {$factor * $factor}]
           if {[{*}$read $upper] == 1} break
         }
         continue
