@@ -42,16 +42,17 @@ and the pipe took about 4 s.
 | one exchange with ngspice per decision, no initial solution printed | 13 exchanges to 2 a decision |
 | earlier plots dropped before each decision | uncertain (one pair of runs on a busy machine, 20.3 s and 15.0 s) |
 
-The expected threshold of the normal tap is its target, with a bracket of 5% either side. The
+The expected threshold of the normal tap is its target, with a bracket of 6.5% either side. The
 others are scaled from the measured normal threshold by the reference units above the trim tap
-(11, 22 and 44 units of 136.4 Ohm at code 0111, one unit a code), with 1.5% for the untrimmed
-read, 6% for the low margin and 3% for the high margin. These cover what the scaling missed on the 15 samples
-of the old runs below (at most 0.7%, 5.7% and 2.5%). A part beyond them costs about eight more
-reads, never a failure. When a search closes on a narrow end, that
-end is read, and if the threshold lies beyond it the bracket steps outwards, twice as far each
-time, until it holds the threshold or reaches the 0.6 to 1.6 bracket of the old search, whose
-ends fail as before. No sample in the 15 runs below needed to widen. Every read still goes through
-the real strobe, and the search still stops at 0.2%.
+(11, 22 and 44 units of 136.4 Ohm at code 0111, one unit a code), with 1.6% for the untrimmed
+read, 6.5% for the low margin and 3.2% for the high margin. Each spread is just inside the widest
+that its 6, 4, 6 or 5 bisection steps bring down to 0.2%. The scaling missed by at most 0.7%,
+5.7% and 2.5% on the 15 samples of the old runs below, and by 6.3% at the low margin of fs_hot
+sample 2. When a search closes on a narrow end, that end is read, and if the threshold lies beyond
+it the bracket steps outwards, first by one spread and then twice as far each time, until it holds
+the threshold or reaches the 0.6 to 1.6 bracket of the old search, whose ends fail as before. A
+miss costs about six more reads, never a failure. Every read still goes through the real strobe,
+and the search still stops at 0.2%.
 
 Two candidates were dropped. A 0.5 ns step limit saved another half of the points, but moved a
 threshold by 0.09% (slow sample 5, low margin, searched to 0.02%: 1458.85 Ohm at 0.1 ns, 1458.69
@@ -72,51 +73,64 @@ judged as before. The cost is the second deck read (about 2 s), since the operat
 settles the inputs fully.
 
 A latch whose reset pull-up never turns on (`tests/faults/strongarm_latch_no_reset.patch`, applied
-to a copy and run with `--schematic`) now fails both samples at tt with `rfuse0 = 2927.7 Ohm, latch
+to a copy and run with `--schematic`) now fails both samples at tt in the calibration, with `rcal = 2932.0 Ohm, latch
 holding 1: cmp disagrees with the set output that fell`. The old bench passed the same copy.
 
 ## Old and new thresholds
 
 Each figure is the error in percent from the tap's target, from `signoff sim
 signoff/noofuse.toml trim --corner tt,slow,fast --samples 5 -j 2 --out DIR` at the commit before
-this change and with the 0.2 ns step limit, on the extracted mirror, reference leg and comparator
+this change and after it, on the extracted mirror, reference leg and comparator
 and the schematic mux. The last column is the largest ratio between old and new thresholds of the
 row. Both searches stop at 0.2%, each within 0.1% of its own transition, so a difference up to
 0.2% is the resolution.
 
 | run | code old | code new | threshold old | new | untrimmed old | new | low old | new | high old | new | largest difference |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1 | 7 | 7 | -0.7927 | -0.8351 | -0.7927 | -0.8351 | -1.738 | -1.644 | 0.1621 | 0.1777 | 0.096% |
-| tt 2 | 6 | 6 | -1.172 | -1.137 | 3.28 | 3.474 | -0.6025 | -0.6488 | -3.233 | -3.215 | 0.188% |
-| tt 3 | 7 | 7 | -0.02963 | 0.07626 | -0.02963 | 0.07626 | 2.295 | 2.38 | -0.6025 | -0.5687 | 0.106% |
-| tt 4 | 8 | 8 | 1.904 | 1.769 | -2.861 | -2.746 | 2.295 | 2.303 | 4.074 | 3.954 | 0.132% |
-| tt 5 | 7 | 7 | -2.114 | -2.187 | -2.114 | -2.187 | -3.418 | -3.337 | -1.172 | -1.188 | 0.084% |
-| slow 1 | 5 | 5 | 0.3541 | 0.3819 | 10.44 | 10.32 | -0.221 | -0.2558 | 1.126 | 1.22 | 0.109% |
-| slow 2 | 4 | 4 | -1.172 | -1.137 | 13.88 | 13.73 | -1.55 | -1.531 | -2.861 | -2.857 | 0.132% |
-| slow 3 | 5 | 5 | -0.221 | -0.2284 | 9.599 | 9.647 | 0.5466 | 0.5925 | -0.221 | -0.3206 | 0.100% |
-| slow 4 | 5 | 5 | -1.927 | -2.037 | 8.346 | 8.262 | -6.87 | -6.822 | 0.5466 | 0.4366 | 0.112% |
-| slow 5 | 5 | 5 | -1.55 | -1.438 | 8.554 | 8.519 | -2.675 | -2.775 | -0.221 | -0.2473 | 0.114% |
-| fast 1 | 11 | 11 | 3.082 | 3.018 | -12.91 | -12.91 | 1.904 | 1.991 | 4.074 | 4.07 | 0.085% |
-| fast 2 | 9 | 9 | -0.221 | -0.07621 | -7.935 | -7.976 | 5.479 | 5.63 | -2.302 | -2.357 | 0.145% |
-| fast 3 | 10 | 10 | 1.126 | 1.15 | -10.54 | -10.57 | 8.346 | 8.405 | -0.02963 | -0.05729 | 0.054% |
-| fast 4 | 11 | 11 | 1.709 | 1.769 | -14.56 | -14.61 | -1.927 | -1.96 | 3.478 | 3.571 | 0.090% |
-| fast 5 | 11 | 11 | 2.099 | 2.235 | -13.74 | -13.73 | 1.514 | 1.401 | 3.082 | 3.089 | 0.133% |
+| tt 1 | 7 | 7 | -0.7927 | -0.8817 | -0.7927 | -0.8817 | -1.738 | -1.756 | 0.1621 | 0.0003169 | 0.162% |
+| tt 2 | 6 | 6 | -1.172 | -1.077 | 3.28 | 3.326 | -0.6025 | -0.548 | -3.233 | -3.1 | 0.137% |
+| tt 3 | 7 | 7 | -0.02963 | 0.09845 | -0.02963 | 0.09845 | 2.295 | 2.39 | -0.6025 | -0.5889 | 0.128% |
+| tt 4 | 8 | 8 | 1.904 | 1.887 | -2.861 | -2.832 | 2.295 | 2.314 | 4.074 | 4.015 | 0.057% |
+| tt 5 | 7 | 7 | -2.114 | -2.238 | -2.114 | -2.238 | -3.418 | -3.29 | -1.172 | -1.173 | 0.133% |
+| slow 1 | 5 | 5 | 0.3541 | 0.2956 | 10.44 | 10.43 | -0.221 | -0.3928 | 1.126 | 1.188 | 0.172% |
+| slow 2 | 4 | 4 | -1.172 | -1.077 | 13.88 | 13.75 | -1.55 | -1.654 | -2.861 | -2.909 | 0.114% |
+| slow 3 | 5 | 5 | -0.221 | -0.2948 | 9.599 | 9.567 | 0.5466 | 0.5921 | -0.221 | -0.1966 | 0.074% |
+| slow 4 | 5 | 5 | -1.927 | -2.045 | 8.346 | 8.286 | -6.87 | -6.84 | 0.5466 | 0.5931 | 0.120% |
+| slow 5 | 5 | 5 | -1.55 | -1.465 | 8.554 | 8.496 | -2.675 | -2.718 | -0.221 | -0.3924 | 0.172% |
+| fast 1 | 11 | 11 | 3.082 | 3.097 | -12.91 | -13.02 | 1.904 | 1.987 | 4.074 | 4.015 | 0.126% |
+| fast 2 | 9 | 9 | -0.221 | -0.09835 | -7.935 | -7.968 | 5.479 | 5.665 | -2.302 | -2.335 | 0.176% |
+| fast 3 | 10 | 10 | 1.126 | 1.088 | -10.54 | -10.6 | 8.346 | 8.388 | -0.02963 | -0.0003873 | 0.067% |
+| fast 4 | 11 | 11 | 1.709 | 1.687 | -14.56 | -14.55 | -1.927 | -1.949 | 3.478 | 3.607 | 0.125% |
+| fast 5 | 11 | 11 | 2.099 | 2.289 | -13.74 | -13.71 | 1.514 | 1.587 | 3.082 | 3.199 | 0.186% |
 
-Every code is the same, and the largest difference is 0.188% (tt sample 2, untrimmed).
+Every code is the same, and the largest difference is 0.186% (fast sample 5, normal threshold).
 
 ## CPU of one run
 
 CPU of the bench alone (tclsh and ngspice, user and system) on the nominal part, run by hand with
 signoff's environment and `.spiceinit` on the header and netlists of `signoff sim
-signoff/noofuse.toml trim --corner C --samples 0 -j 1`. The last two columns are that whole
-command under `/usr/bin/time`, extraction included, measured before the earlier plots were
-dropped. The machine was shared with other jobs, so figures move by a few seconds between runs.
+signoff/noofuse.toml trim --corner C --samples 0 -j 1`. The machine was shared with other jobs,
+and the same run moved by up to 25% from one try to the next, so every try is listed.
 
-| corner | bench before | bench after | after, share | signoff sim before | signoff sim after |
-|---|---|---|---|---|---|
-| tt | 57.1 s | 16.7 s | 29% | 76.6 s | 33.3 s |
-| slow | 67.7 s | 27.2 s | 40% | 86.0 s | 38.9 s |
-| fast | 53.4 s | 18.5 s | 35% | 57.3 s | 33.5 s |
+| corner | before | after | after, share of the first before |
+|---|---|---|---|
+| tt | 57.1 s | 16.7 s, 18.4 s | 29 to 32% |
+| slow | 67.7 s, 79.0 s | 27.2 s, 29.7 s, 23.5 s | 35 to 44% |
+| fast | 53.4 s | 18.5 s, 18.4 s | 34 to 35% |
 
-Slow is the slowest corner, because its decisions take longest (about 190 points each at the 0.2
-ns limit). Every sample of the 15 runs took 25 decisions, or 21 when the code was 0111.
+The second old and third new slow runs ran side by side, so their ratio (30%) is the fairest. The
+whole `signoff sim` command, extraction included, took 76.6, 86.0 and 57.3 s before and 33.3,
+38.9 and 33.5 s after at tt, slow and fast, measured before the earlier plots were dropped.
+
+Slow is the slowest corner, because its decisions take longest (about 170 points each at the 0.2
+ns limit). Every sample of the 15 runs took 25 decisions, or 21 when the code was 0111, and so did
+the 6 fs_hot samples of `signoff sim signoff/noofuse.toml trim --corner fs_hot --samples 6 -j 2`
+(152 s of CPU for the six, extraction included).
+
+## Model bench
+
+The model bench trims the transistors through the same procedures, with the wide bracket and a
+0.02% resolution, so it gains the step limit, KLU, the calibration's end reads and the held-1
+decisions but not the narrow brackets. `signoff sim signoff/noofuse.toml model --corner tt` gave
+the same figures before and after (transistor threshold 3007.6 Ohm, code 7, model threshold error
+-0.024%), and took 43.7 s of CPU before and 30.7 s after, extraction included.
