@@ -74,7 +74,9 @@ settles the inputs fully.
 
 A latch whose reset pull-up never turns on (`tests/faults/strongarm_latch_no_reset.patch`, applied
 to a copy and run with `--schematic`) now fails both samples at tt in the calibration, with `rcal = 2932.0 Ohm, latch
-holding 1: cmp disagrees with the set output that fell`. The old bench passed the same copy.
+holding 1: cmp disagrees with the set output that fell`. The old bench passed the same copy. tests/test_trim_latch.tcl applies the same patch to a copy of
+the cell and reads one strobe from a held 1 on the kit's models, which must fail, while the cell
+as drawn must read 0.
 
 ## Old and new thresholds
 

@@ -8,4 +8,4 @@ Every decision ran from the operating point, where the latch settles with cmp = 
 
 ## Fix
 
-The bench now loads its deck twice, as two ngspice circuits whose only difference is a nodeset that puts the SR latch at cmp = 0 or cmp = 1. Reads alternate between the two, and each read checks that cmp starts at the held level before it judges the strobe. On the same copy the bench now stops at the first 0 read from a held 1 (`rfuse0 = 2927.7 Ohm, latch holding 1: cmp disagrees with the set output that fell`), and both runs fail.
+The bench now loads its deck twice, as two ngspice circuits whose only difference is a nodeset that puts the SR latch at cmp = 0 or cmp = 1. Reads alternate between the two, and each read checks that cmp starts at the held level before it judges the strobe. On the same copy the bench now stops at the first 0 read from a held 1, already in the calibration (`rcal = 2932.0 Ohm, latch holding 1: cmp disagrees with the set output that fell`), and both runs fail. tests/test_trim_latch.tcl keeps the case: the comparator as drawn resets from a held 1 on the kit's models, and the patched copy fails.
