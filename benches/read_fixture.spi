@@ -2,6 +2,10 @@
 * Decks supply the pin sources (clk_src rst_n_src pd_src margin1_src margin0_src
 * trim3_src .. trim0_src) and the fuse resistors, then include this file.
 
+* KLU factors the whole core about 30% faster than Sparse 1.3, with the same figures to five
+* digits on the read at tt. It breaks .noise, which no deck on this fixture runs.
+.option klu
+
 * supplies
 Vdda vdda 0 {vdd}
 Vccd vccd 0 {vccd}

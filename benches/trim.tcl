@@ -35,14 +35,17 @@ trim_core::write_deck $deck "noofuse trim bench" $root $header $netlist
 set session [spice_session::open_deck $deck [file join $folder trim.log]]
 spice_session::command $session "set num_threads=1"
 
-# Threshold in Ohm at one tap and code, expected from the normal one at its code
-proc threshold {margin code spread {normal_ohm {}} {normal_code {}}} {
+# Threshold in Ohm at one tap and code, expected from the normal one at its code, or from the line
+# through the normal thresholds at two codes
+proc threshold {margin code spread {normal_ohm {}} {normal_code {}} {other_ohm {}} {other_code {}}} {
   global session targets bracket resolution_pct spread_pct
   set target [dict get $targets $margin]
   if {$normal_ohm eq ""} {
     set expected $target
-  } else {
+  } elseif {$other_ohm eq "" || $other_code == $normal_code} {
     set expected [trim_core::expected $normal_ohm $normal_code $margin $code]
+  } else {
+    set expected [trim_core::expected_from_two $normal_ohm $normal_code $other_ohm $other_code $margin $code]
   }
   return [trim_core::threshold $session $margin $code $target $bracket $resolution_pct \
     $expected [dict get $spread_pct $spread]]
@@ -60,8 +63,8 @@ set status [catch {
   } else {
     set untrimmed [threshold normal $nominal_code untrimmed $normal $code]
   }
-  set low [threshold low [trim_map::code low $code] low $normal $code]
-  set high [threshold high [trim_map::code high $code] high $normal $code]
+  set low [threshold low [trim_map::code low $code] low $normal $code $untrimmed $nominal_code]
+  set high [threshold high [trim_map::code high $code] high $normal $code $untrimmed $nominal_code]
 
   set figures [dict create]
   dict set figures threshold_error_pct [trim_search::error_pct $normal [dict get $targets normal]]

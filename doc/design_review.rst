@@ -3,8 +3,9 @@ Design review of the read plan
 
 The plan was broken against concrete cases before any circuit was drawn, and a second pass on the
 read sequence and the trim followed. The built read path was then reviewed against runs at the
-corners and at the crossings of the ranges (cases X1 to X4). Each case that held is below with its
-fix and what covers it. A case marked pending is covered by a part that is not built yet and
+corners and at the crossings of the ranges (cases X1 to X4). The signed-off core was reviewed again
+against its CI run (cases Z1 to Z13). Each case that held is below with its fix and what covers
+it. A case marked pending is covered by a part that is not built yet and
 stands in ``signoff/pending``.
 
 .. list-table::
@@ -212,3 +213,106 @@ stands in ``signoff/pending``.
        decides 2 mV in 24.2 ns at slow, against 30 ns.
      - offset record (``make offset``, 40 samples a corner); ``decision_time`` of the comparator's
        configuration; ``margin_low_trimmed`` (stretch)
+   * - Z1
+     - ``model_threshold`` compared the model's threshold at its own trim code with the
+       transistors' at theirs. Both land within one step above the calibration resistor, so a
+       model with its mirror ratio 8% off read -1.05% at tt, and at slow a near-perfect model
+       that split codes would have read about +5%.
+     - serious
+     - The row's figure is now the model at the transistors' stored code. The model's own code is
+       a project row (within one code), and the model is also held to the transistors at code
+       0111 and at the mapped low and high margin codes.
+     - ``model_threshold``, ``model_trim_code``, ``model_threshold_untrimmed``,
+       ``model_margin_low``, ``model_margin_high`` at every corner; test of the comparison with a
+       mirror ratio 8% off (+9.0%, failing)
+   * - Z2
+     - The sequencer bench ran the model on values written in its source, already stale against
+       the tt block runs, and the loader counted lines rather than names.
+     - serious
+     - The model holds no values and stops at its first decision without a file. The sequencer
+       bench runs the model bench's block decks at tt and passes their file. The loader requires
+       each name exactly once.
+     - ``sequencer_bench``; loader tests (a name twice, missing, unknown)
+   * - Z3
+     - CI took 95 minutes on two cores (11,200 s of CPU), and the trim bench was 8,800 s of it,
+       because ngspice held every decision to the 0.1 ns print step.
+     - serious
+     - The trim bench limits its step to 0.2 ns, uses KLU, searches a bracket narrowed around the
+       expected threshold (widening to the old one on a miss), reads the calibration ends only
+       when needed, reuses the normal threshold as the untrimmed one at code 0111 and exchanges
+       once with ngspice per decision. The README keeps CI's cost as a table held to 5,400 s.
+     - old against new thresholds on 15 samples (trim bench cost note); the cost table and the
+       CI run on two cores in the README
+   * - Z4
+     - ``com`` floats above vdda in power-down and dumps 800 uA into bit 0's fuse at wake. After an
+       open fuse the next fuse took 600 uA, the mirror left saturation, and the open fuse moved
+       the next threshold by +0.52% at tt, over the 0.3% settling term.
+     - serious
+     - NMOS clamps on ``apd`` hold ``com`` (in the mux) and ``sense`` (in the reference leg, drawn)
+       at vss in power-down. The sequencer drops the select in the second half of each strobe
+       cycle and pulses ``discharge``, which empties ``com`` through an NMOS in the mux, so every
+       bit starts from 0 V.
+     - ``read_after_open`` and ``read_history_shift`` at every corner; the read bench's pattern
+       with a 1 MOhm fuse before a 1.5 kOhm one and its peak fuse current; ``powerdown_current``
+   * - Z5
+     - The extracted reference leg puts 149 fF of wiring on ``sense`` against an estimated 60 fF
+       on the schematic ``com``, so the loads that the kickback budget relies on no longer match.
+     - moderate
+     - Not changed in this step. The loads are matched once the mux and the core are drawn, with
+       a row on the extracted difference. Until then every threshold is measured through the real
+       strobe on the extracted leg, so the imbalance is inside the trim figures.
+     - the trim rows at every corner and sample
+   * - Z6
+     - The mirror's output buses have equal metal but unequal neighbours (gate coupling 24.8
+       against 23.2 fF, vss 1.39 against 4.23 fF).
+     - moderate
+     - Not changed in this step. The buses are redrawn with equal neighbours when the core is
+       drawn. The difference settles within the wake.
+     - ``wake_current`` at every corner
+   * - Z7
+     - The comparator's decision time was measured only at 0.15 V common mode, while the high
+       margin tap sits near 0.3 V.
+     - minor
+     - The comparator's deck adds two strobes near 0.3 V, under a row of their own.
+     - ``decision_time_high_tap`` in the comparator's configuration
+   * - Z8
+     - Every trim decision started from ``cmp`` at 0, so a latch that could not return from 1 to 0
+       passed the trim bench.
+     - minor
+     - Half of the decisions start with the latch holding 1 (a second copy of the deck with a
+       nodeset on the latch), and each checks the held level before the strobe.
+     - the trim rows; test with a latch whose reset never turns on, which now fails
+   * - Z9
+     - The sequencer bench took its expected trim selects from ``noofuse_pkg`` itself, accepted a
+       first strobe 12 cycles after ``apd`` fell where the design gives 13, and the datasheet gave
+       49 to 50 cycles for a read after an abort, which takes 51.
+     - minor
+     - The bench computes the mapped codes from their rule and checks every strobe at exactly
+       13 + 2n cycles after ``apd`` falls. The datasheet gives the read's length after an abort.
+     - ``sequencer_bench``; tests that apply a wrong low code and a short wake to copies
+   * - Z10
+     - The flow read no figure from ``check_setup``, and checked output hold against 0.
+     - minor
+     - The flow counts unconstrained endpoints and other ``check_setup`` warnings, and holds
+       ``word`` and ``done`` against the largest D hold time of sky130_fd_sc_hd__dfxtp_1 in the
+       fast Liberty.
+     - ``flow_unconstrained_endpoints``, ``flow_timing_check_warnings``, the hold rows
+   * - Z11
+     - signoff labels the main rows "on the schematic" because the mux is, while the README and
+       the datasheet called them extracted.
+     - minor
+     - Both documents say which blocks each figure has extracted, in signoff's own terms.
+     - README and datasheet
+   * - Z12
+     - Only a run with resistance extracted could bound the drop on the reference leg's vss bus,
+       about 22 Ohm by estimate.
+     - minor
+     - One run with resistance extracted, outside CI. The bus drops at most 1.68 mV at 50 uA and
+       0.14 mV across the trim range. The wiring at each unit's ends adds 4.1% to every unit, which
+       the trim absorbs at 27 C and which the drawn core must check again.
+     - record Reference leg wiring (``make ref-leg-wiring``)
+   * - Z13
+     - ``signoff/pending`` was empty while the self-test and the programming path were not built.
+     - minor
+     - Both stand in ``signoff/pending`` under keys without a colon.
+     - ``signoff/pending``, printed by CI

@@ -79,3 +79,21 @@ check "a companion that is missing or not told apart fails" {
   expect_equal $status 1
   expect_equal [string match "*no deck written*" $message] 1
 }
+
+check "expected thresholds from two codes follow their line" {
+  # 150 Ohm a unit and 200 Ohm of intercept: code 3 is 18 units, code 7 is 22
+  set normal [expr {200.0 + 150.0 * 18}]
+  set untrimmed [expr {200.0 + 150.0 * 22}]
+  expect_near [trim_core::expected_from_two $normal 3 $untrimmed 7 high 0] [expr {200.0 + 150.0 * 37}] 1e-6
+  expect_near [trim_core::expected_from_two $normal 3 $untrimmed 7 low 5] [expr {200.0 + 150.0 * 9}] 1e-6
+  # either order of the two points
+  expect_near [trim_core::expected_from_two $untrimmed 7 $normal 3 high 0] [expr {200.0 + 150.0 * 37}] 1e-6
+  # a line through the origin is the scaling of one threshold
+  expect_near [trim_core::expected_from_two 2700.0 3 3300.0 7 high 0] [trim_core::expected 2700.0 3 high 0] 1e-6
+}
+
+check "expected thresholds from two codes refuse one code or garbled input" {
+  expect_error {trim_core::expected_from_two 3000.0 7 3000.0 7 high 7} "*give no line*"
+  expect_error {trim_core::expected_from_two 3000.0 3 -1 7 high 7} "*not a resistance*"
+  expect_error {trim_core::expected_from_two 3000.0 3 3300.0 7 high 16} "*not one of 0 to 15*"
+}

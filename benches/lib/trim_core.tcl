@@ -170,3 +170,25 @@ proc trim_core::expected {normal_ohm normal_code margin code} {
   return [expr {$normal_ohm * ([dict get $units $margin] + $code - 7) \
     / double([dict get $units normal] + $normal_code - 7)}]
 }
+
+# The same from two normal thresholds at different codes. The two give a line in the units above
+# the trim tap, whose intercept holds what does not scale with the string (the comparator offset,
+# for one), so the margin taps far from the normal one are placed closer than by scaling alone.
+proc trim_core::expected_from_two {normal_ohm normal_code other_ohm other_code margin code} {
+  variable units
+  if {$normal_code == $other_code} {
+    error "two thresholds at one code $normal_code give no line"
+  }
+  foreach value [list $other_ohm] {
+    if {![string is double -strict $value] || $value <= 0} {
+      error "normal threshold '$value' is not a resistance"
+    }
+  }
+  # checks the codes, the margin and the first threshold
+  expected $normal_ohm $normal_code $margin $code
+  set first [expr {[dict get $units normal] + $normal_code - 7}]
+  set second [expr {[dict get $units normal] + $other_code - 7}]
+  set slope [expr {($other_ohm - $normal_ohm) / double($second - $first)}]
+  set wanted [expr {[dict get $units $margin] + $code - 7}]
+  return [expr {$normal_ohm + $slope * ($wanted - $first)}]
+}

@@ -52,20 +52,24 @@ power-down is given below.
 ## Read sequence
 
 ```
-clk     _|"|_|"|_|"|_|"|_ ... _|"|_|"|_|"|_|"|_ ... _|"|_|"|_|"|_|"|_|"|_
-pd      """\_____________________________________________________________
-apd     """""""""""""\_______ ... ___________________ ... _____/""""""""""
-sel               bit 0 selected        | bit 0 | bit 1 |   | bit 15 |
-strobe  ______________________ ... ___/"""\___/"""\__ ... /"""\__________
-done    _____________________________________________________ ... __/"""
-word    old word ............................................... ..X new
-           |<- 2-3 ->|<--- 12 wake --->|<-- 16 x (settle, strobe) -->|<3>|
+clk       _|"|_|"|_|"|_|"|_ ... _|"|_|"|_|"|_|"|_ ... _|"|_|"|_|"|_|"|_|"|_
+pd        """\_____________________________________________________________
+apd       """""""""""""\_______ ... ___________________ ... _____/""""""""""
+sel                 bit 0 selected       |bit 0|  |bit 1|     |bit 15|
+strobe    ______________________ ... ___/"""\___/"""\__ ... /"""\__________
+discharge ______________________ ... _____/"\_____/"\__ ... ___/"\__________
+done      _____________________________________________________ ... __/"""
+word      old word ............................................... ..X new
+             |<- 2-3 ->|<--- 12 wake --->|<-- 16 x (settle, strobe) -->|<3>|
 ```
 
 All times are counts of `clk`. A falling `pd` passes a two-flop synchroniser, then `apd` falls
 and the core gets twelve cycles to bias up, with bit 0 already selected. Each bit then takes a
 settle cycle, in which the mux moves to the bit, and a strobe cycle, in which the comparator
-decides. `cmp` is captured at the edge that ends the strobe cycle. The core is powered down at
+decides. At the falling clock edge in the middle of the strobe cycle the select drops and the
+core's `discharge` switch empties the mux node `com` to vss, so every bit starts from the same
+state whatever fuse was read before it (an open fuse leaves `com` near vdda). `cmp` is captured at
+the edge that ends the strobe cycle, which also selects the next bit. The core is powered down at
 the last capture, and three cycles later `word` is loaded and `done` rises. At margin 11 every
 bit slot reads the calibration channel against the normal tap, so the word is all zeros or all
 ones.
@@ -91,7 +95,10 @@ settled well before the first strobe.
   completes. A chip that raises and releases `pd` and then polls `done` never sees the old word
   flagged as new.
 - A read cut short by `pd` before its sixteenth capture leaves `word` unchanged. When `pd` falls
-  again a new read starts from the beginning.
+  again a new read starts from the beginning. That read can take one cycle more than a read from
+  idle (50 to 51 clock edges from `pd` falling to `done`, up to 5.05 us at 10 MHz), because the
+  edge that ends the aborted read returns the sequencer to idle first. Sequencer bench around
+  the model.
 - A read whose sixteen captures are done may still load `word` if `pd` rises in the last two
   cycles before the commit, because the commit is decided from the synchronised request. `word`
   then holds that complete read while `done` stays low. Read `word` only while `done` is high.
