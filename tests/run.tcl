@@ -46,6 +46,15 @@ proc expect_error {script pattern} {
   }
 }
 
+# the lines of a file in tests/cases
+proc case_lines {name} {
+  global root
+  set channel [open [file join $root tests cases $name]]
+  set lines [split [string trimright [read $channel] \n] \n]
+  close $channel
+  return $lines
+}
+
 foreach file [lsort [glob -directory [file join $root tests] test_*.tcl]] {
   source $file
 }

@@ -2,16 +2,8 @@
 
 source [file join $root benches lib node_levels.tcl]
 
-proc print_all_case {name} {
-  global root
-  set channel [open [file join $root tests cases $name]]
-  set lines [split [string trimright [read $channel] \n] \n]
-  close $channel
-  return $lines
-}
-
 check "vss pieces from a print all" {
-  set lines [print_all_case print_all_vss.txt]
+  set lines [case_lines print_all_vss.txt]
   set found [node_levels::extremes $lines xleg.vss__]
   expect_near [dict get $found max] 1.5421228546e-03 1e-12
   expect_equal [dict get $found max_node] xleg.vss__label1xt82
@@ -30,14 +22,14 @@ check "extremes in either order" {
 }
 
 check "other nets are not pieces" {
-  set found [node_levels::extremes [print_all_case print_all_vss.txt] xleg.vss__]
+  set found [node_levels::extremes [case_lines print_all_vss.txt] xleg.vss__]
   if {[dict get $found max] > 0.01} {
     error "took another net's level: [dict get $found max]"
   }
 }
 
 check "no piece fails" {
-  expect_error {node_levels::extremes [print_all_case print_all_vss.txt] xleg.vdda__} "*no node named*"
+  expect_error {node_levels::extremes [case_lines print_all_vss.txt] xleg.vdda__} "*no node named*"
   expect_error {node_levels::extremes {} xleg.vss__} "*no node named*"
 }
 

@@ -2,14 +2,6 @@
 
 source [file join $root benches lib spice_session.tcl]
 
-proc case_lines {name} {
-  global root
-  set channel [open [file join $root tests cases $name]]
-  set lines [split [string trimright [read $channel] \n] \n]
-  close $channel
-  return $lines
-}
-
 check "values from a print" {
   set found [spice_session::values [case_lines print_cmp.txt] cmp_level]
   expect_near [dict get $found cmp_level] 1.7999 1e-6
