@@ -35,7 +35,8 @@ Vtrim0 trim0_src 0 {vccd}
 .control
 set num_threads=1
 save vdda#branch
-tran 1n 8u
+* Once the clock stops the core is quiet, so the step may grow to 10 ns.
+tran 1n 8u 0 10n
 .endc
 
 .include benches/lib/powerdown_measure.spi

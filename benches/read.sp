@@ -42,7 +42,10 @@ save vdda#branch vccd pd_pin strobe done_out xcore.top
 + xcore.com xcore.sense cmp apd
 + @rfuse0[i] @rfuse1[i] @rfuse2[i] @rfuse3[i] @rfuse4[i] @rfuse5[i] @rfuse6[i] @rfuse7[i]
 + @rfuse8[i] @rfuse9[i] @rfuse10[i] @rfuse11[i] @rfuse12[i] @rfuse13[i] @rfuse14[i] @rfuse15[i]
-tran 0.5n 6.6u
+* The step limit is 2 ns rather than the 0.5 ns print step, which ngspice would take as the
+* limit. Truncation error still sets the step on every edge, and at fs_hot the figures moved by
+* at most 0.2 ns and 1% in half the time.
+tran 0.5n 6.6u 0 2n
 compose expected values 1 0 1 1 0 0 1 0 0 1 1 0 1 0 1 0
 .endc
 
