@@ -54,6 +54,12 @@ the threshold or reaches the 0.6 to 1.6 bracket of the old search, whose ends fa
 miss costs about six more reads, never a failure. Every read still goes through the real strobe,
 and the search still stops at 0.2%.
 
+Scaling alone treats the threshold as proportional to the units, but part of it does not scale
+(the comparator offset, for one), so at slow sample 1 (code 3) the high margin search missed its
+3.2% spread and widened, and that run took 38 decisions. When the code is not 0111 the bench has
+the normal threshold at two codes (the stored one and 0111), and it now places the low and high
+margin searches on the line through them. The same sample then took 25 decisions.
+
 Two candidates were dropped. A 0.5 ns step limit saved another half of the points, but moved a
 threshold by 0.09% (slow sample 5, low margin, searched to 0.02%: 1458.85 Ohm at 0.1 ns, 1458.69
 Ohm at 0.2 ns, 1457.76 Ohm at 0.25 ns and 1457.60 Ohm at 0.5 ns), and it took the old-against-new
@@ -81,31 +87,52 @@ as drawn must read 0.
 ## Old and new thresholds
 
 Each figure is the error in percent from the tap's target, from `signoff sim
-signoff/noofuse.toml trim --corner tt,slow,fast --samples 5 -j 2 --out DIR` at the commit before
-this change and after it, on the extracted mirror, reference leg and comparator
-and the schematic mux. The last column is the largest ratio between old and new thresholds of the
-row. Both searches stop at 0.2%, each within 0.1% of its own transition, so a difference up to
-0.2% is the resolution.
+signoff/noofuse.toml trim --corner tt,slow,fast --samples 5 -j 3 --out DIR`, on the extracted
+mirror, reference leg and comparator and the schematic mux. The new search is the bench at commit
+788757a, with the margin searches placed on the line through the normal thresholds at two codes.
+The old search is the same commit with `benches/trim.tcl` and the trim core, search and strobe
+decision procedures of commit 4bab122. Both run on the same circuit, with the power-down clamps
+and the discharge switch, so sample k is the same part in both. (Adding devices changes the kit's
+mismatch draws, so these parts are not those of the README's earlier runs.) The last column is the
+largest ratio between old and new thresholds of the row.
 
 | run | code old | code new | threshold old | new | untrimmed old | new | low old | new | high old | new | largest difference |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1 | 7 | 7 | -0.7927 | -0.8817 | -0.7927 | -0.8817 | -1.738 | -1.756 | 0.1621 | 0.0003169 | 0.162% |
-| tt 2 | 6 | 6 | -1.172 | -1.077 | 3.28 | 3.326 | -0.6025 | -0.548 | -3.233 | -3.1 | 0.137% |
-| tt 3 | 7 | 7 | -0.02963 | 0.09845 | -0.02963 | 0.09845 | 2.295 | 2.39 | -0.6025 | -0.5889 | 0.128% |
-| tt 4 | 8 | 8 | 1.904 | 1.887 | -2.861 | -2.832 | 2.295 | 2.314 | 4.074 | 4.015 | 0.057% |
-| tt 5 | 7 | 7 | -2.114 | -2.238 | -2.114 | -2.238 | -3.418 | -3.29 | -1.172 | -1.173 | 0.133% |
-| slow 1 | 5 | 5 | 0.3541 | 0.2956 | 10.44 | 10.43 | -0.221 | -0.3928 | 1.126 | 1.188 | 0.172% |
-| slow 2 | 4 | 4 | -1.172 | -1.077 | 13.88 | 13.75 | -1.55 | -1.654 | -2.861 | -2.909 | 0.114% |
-| slow 3 | 5 | 5 | -0.221 | -0.2948 | 9.599 | 9.567 | 0.5466 | 0.5921 | -0.221 | -0.1966 | 0.074% |
-| slow 4 | 5 | 5 | -1.927 | -2.045 | 8.346 | 8.286 | -6.87 | -6.84 | 0.5466 | 0.5931 | 0.120% |
-| slow 5 | 5 | 5 | -1.55 | -1.465 | 8.554 | 8.496 | -2.675 | -2.718 | -0.221 | -0.3924 | 0.172% |
-| fast 1 | 11 | 11 | 3.082 | 3.097 | -12.91 | -13.02 | 1.904 | 1.987 | 4.074 | 4.015 | 0.126% |
-| fast 2 | 9 | 9 | -0.221 | -0.09835 | -7.935 | -7.968 | 5.479 | 5.665 | -2.302 | -2.335 | 0.176% |
-| fast 3 | 10 | 10 | 1.126 | 1.088 | -10.54 | -10.6 | 8.346 | 8.388 | -0.02963 | -0.0003873 | 0.067% |
-| fast 4 | 11 | 11 | 1.709 | 1.687 | -14.56 | -14.55 | -1.927 | -1.949 | 3.478 | 3.607 | 0.125% |
-| fast 5 | 11 | 11 | 2.099 | 2.289 | -13.74 | -13.71 | 1.514 | 1.587 | 3.082 | 3.199 | 0.186% |
+| tt 1 | 5 | 5 | -2.302 | -2.238 | 6.698 | 6.794 | 5.884 | 6.14 | -5.974 | -5.866 | 0.242% |
+| tt 2 | 7 | 7 | -1.172 | -1.271 | -1.172 | -1.271 | -1.927 | -1.756 | -0.6025 | -0.5884 | 0.174% |
+| tt 3 | 6 | 6 | 1.514 | 1.487 | 6.087 | 6.004 | 5.681 | 5.769 | -2.114 | -2.12 | 0.083% |
+| tt 4 | 7 | 7 | 0.3541 | 0.2956 | 0.3541 | 0.2956 | -0.02963 | -1.11e-14 | 0.9325 | 0.9891 | 0.058% |
+| tt 5 | 8 | 8 | 0.5466 | 0.4932 | -3.972 | -3.971 | 0.3541 | 0.2684 | 2.885 | 2.898 | 0.085% |
+| slow 1 | 3 | 3 | -3.047 | -3.004 | 16.97 | 17.03 | 3.875 | 4.139 | -3.603 | -3.634 | 0.254% |
+| slow 2 | 5 | 5 | -0.221 | -0.09835 | 9.599 | 9.783 | -0.6025 | -0.684 | 0.3541 | 0.4385 | 0.168% |
+| slow 3 | 3 | 3 | -3.603 | -3.765 | 16.08 | 16.11 | 4.074 | 4.139 | -4.522 | -4.577 | 0.168% |
+| slow 4 | 4 | 4 | -3.603 | -3.575 | 11.72 | 11.76 | -9.161 | -9.121 | -3.047 | -3.129 | 0.085% |
+| slow 5 | 5 | 5 | -2.489 | -2.43 | 7.725 | 7.861 | -6.154 | -6.026 | -0.6025 | -0.6455 | 0.136% |
+| fast 1 | 9 | 9 | 3.478 | 3.708 | -4.339 | -4.272 | 12.58 | 13.1 | -0.6025 | -0.5612 | 0.462% |
+| fast 2 | 11 | 11 | 2.885 | 2.895 | -13.08 | -13.02 | 1.904 | 2.032 | 3.478 | 3.48 | 0.126% |
+| fast 3 | 9 | 9 | 2.885 | 2.895 | -5.069 | -5.023 | 12.15 | 12.21 | -1.172 | -1.146 | 0.053% |
+| fast 4 | 10 | 10 | 0.1621 | 0.09845 | -11.73 | -11.83 | 3.875 | 3.878 | 0.7394 | 0.6216 | 0.117% |
+| fast 5 | 11 | 11 | -0.4119 | -0.2948 | -16.5 | -16.55 | -5.974 | -6.154 | 2.295 | 2.378 | 0.191% |
 
-Every code is the same, and the largest difference is 0.186% (fast sample 5, normal threshold).
+Every trim code is the same. 57 of the 60 thresholds agree within 0.2%, the resolution of both
+searches (each stops within 0.1% of its own transition). Three do not: tt sample 1 (0.24%), slow
+sample 1 (0.25%) and the low margin of fast sample 1 (0.46%).
+
+The last one we chased down, and it is not the new search. Bisected to 0.02% with the new
+procedures and the latch held at 0, that threshold came out at 1697.06 Ohm from a 1600 to 1800
+Ohm bracket and at 1689.97 Ohm from a 1680 to 1700 Ohm bracket, and a scan upward in 2 Ohm steps
+put it between 1694 and 1696 Ohm. The same happened with the latch held at 1, with Sparse in place
+of KLU, without the latch nodeset, with a 0.1 ns step limit and with reltol at 1e-4 and 1e-5. The
+old procedures gave 1688.67 Ohm at 0.2% and 1689.18 Ohm at 0.02%. So a decision within about 0.4%
+of the threshold depends on the reads made before it in the same ngspice session, in the old bench
+as in the new, and the two searches visit different points. We have not found what carries from
+one read to the next (each transient starts from its own operating point). The effect is 0.4% at
+most here, small against the 20% and 10% limits, but it is larger than the search's resolution, so
+the trimmed figures should be read as good to about half a percent.
+
+An earlier comparison, made on the circuit before the clamps and with the margin searches scaled
+from one normal threshold, gave every code the same and a largest difference of 0.186% over the
+same 15 samples.
 
 ## CPU of one run
 
