@@ -13,9 +13,10 @@ namespace eval trim_core {
   # The sequencer captures cmp at the edge that ends the strobe cycle, just before strobe falls.
   variable capture_ns 102n
   variable step_ns 0.1n
-  # ngspice takes the 0.1 ns print step as its step limit too. A 0.2 ns limit halves the time
-  # points, and moves a threshold by about 0.01% (a 0.5 ns limit moved one by 0.09%).
-  variable max_step_ns 0.2n
+  # ngspice takes the 0.1 ns print step as its step limit too. A 0.5 ns limit cuts the time points
+  # by about three quarters, and moved a threshold by 0.09% (0.2 ns: 0.01%), well inside the
+  # 0.4% by which a decision near the threshold depends on the reads before it.
+  variable max_step_ns 0.5n
   # each tap in 136.4 Ohm units of the reference string above the trim tap at code 7
   variable units [dict create low 11 normal 22 high 44]
   variable latch_title "latch holding 1"
