@@ -34,7 +34,7 @@ and the pipe took about 4 s.
 
 | change | saving, measured on its own |
 |---|---|
-| step limit 0.2 ns (`tran 0.1n 102n 0 0.2n`) | 48% of the time points (slow sample 5, 8 reads, 3639 to 1904) |
+| step limit 0.2 ns (`tran 0.1n 102n 0 0.2n`), later 0.5 ns | 48% of the time points at 0.2 ns (slow sample 5, 8 reads, 3639 to 1904), and 35 s to 23 s a run at slow from 0.2 to 0.5 ns |
 | KLU in place of Sparse 1.3 (`.option klu`) | 27% of the analysis (6 reads, 6.6 s to 4.8 s) |
 | calibration reads its end codes only when the search closes on one | 2 of 6 calibration reads |
 | thresholds searched from a narrow bracket around the expected figure | 9 reads to 4 to 6 a threshold |
@@ -60,11 +60,15 @@ Scaling alone treats the threshold as proportional to the units, but part of it 
 the normal threshold at two codes (the stored one and 0111), and it now places the low and high
 margin searches on the line through them. The same sample then took 25 decisions.
 
-Two candidates were dropped. A 0.5 ns step limit saved another half of the points, but moved a
-threshold by 0.09% (slow sample 5, low margin, searched to 0.02%: 1458.85 Ohm at 0.1 ns, 1458.69
-Ohm at 0.2 ns, 1457.76 Ohm at 0.25 ns and 1457.60 Ohm at 0.5 ns), and it took the old-against-new
-difference to 0.26%. Driving the fifteen select lines that never move (sel1 to sel15) from one
-shared kit buffer removes 84 of the 588 MOS devices, but it changes every sample: the kit draws
+The step limit went to 0.5 ns last. It was first held at 0.2 ns, because 0.5 ns moved a threshold
+by 0.09% (slow sample 5, low margin, searched to 0.02%: 1458.85 Ohm at 0.1 ns, 1458.69 Ohm at 0.2
+ns, 1457.76 Ohm at 0.25 ns and 1457.60 Ohm at 0.5 ns). Once the clamps and the read-after-open bench
+had added their cost, the bench at 0.2 ns took 35 s a run at slow against 23 s at 0.5 ns (two
+samples each, the same hour), and a decision near the threshold was found to depend on the reads
+before it by up to 0.4% (Old and new thresholds, below), so the 0.09% shift was taken.
+
+One candidate was dropped. Driving the fifteen select lines that never move (sel1 to sel15) from
+one shared kit buffer removes 84 of the 588 MOS devices, but it changes every sample: the kit draws
 each device's mismatch in netlist order, so the core's devices get other draws and tt sample 1
 moved from -0.83% to +1.15%. The fixture is therefore unchanged.
 
@@ -89,7 +93,8 @@ as drawn must read 0.
 Each figure is the error in percent from the tap's target, from `signoff sim
 signoff/noofuse.toml trim --corner tt,slow,fast --samples 5 -j 3 --out DIR`, on the extracted
 mirror, reference leg and comparator and the schematic mux. The new search is the bench at commit
-788757a, with the margin searches placed on the line through the normal thresholds at two codes.
+7bb2b55, with the margin searches placed on the line through the normal thresholds at two codes and a
+0.5 ns step limit.
 The old search is the same commit with `benches/trim.tcl` and the trim core, search and strobe
 decision procedures of commit 4bab122. Both run on the same circuit, with the power-down clamps
 and the discharge switch, so sample k is the same part in both. (Adding devices changes the kit's
@@ -98,15 +103,15 @@ largest ratio between old and new thresholds of the row.
 
 | run | code old | code new | threshold old | new | untrimmed old | new | low old | new | high old | new | largest difference |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1 | 5 | 5 | -2.302 | -2.238 | 6.698 | 6.794 | 5.884 | 6.14 | -5.974 | -5.866 | 0.242% |
+| tt 1 | 5 | 5 | -2.302 | -2.238 | 6.698 | 6.794 | 5.884 | 5.932 | -5.974 | -5.866 | 0.115% |
 | tt 2 | 7 | 7 | -1.172 | -1.271 | -1.172 | -1.271 | -1.927 | -1.756 | -0.6025 | -0.5884 | 0.174% |
-| tt 3 | 6 | 6 | 1.514 | 1.487 | 6.087 | 6.004 | 5.681 | 5.769 | -2.114 | -2.12 | 0.083% |
+| tt 3 | 6 | 6 | 1.514 | 1.487 | 6.087 | 6.004 | 5.681 | 5.561 | -2.114 | -2.12 | 0.114% |
 | tt 4 | 7 | 7 | 0.3541 | 0.2956 | 0.3541 | 0.2956 | -0.02963 | -1.11e-14 | 0.9325 | 0.9891 | 0.058% |
 | tt 5 | 8 | 8 | 0.5466 | 0.4932 | -3.972 | -3.971 | 0.3541 | 0.2684 | 2.885 | 2.898 | 0.085% |
-| slow 1 | 3 | 3 | -3.047 | -3.004 | 16.97 | 17.03 | 3.875 | 4.139 | -3.603 | -3.634 | 0.254% |
-| slow 2 | 5 | 5 | -0.221 | -0.09835 | 9.599 | 9.783 | -0.6025 | -0.684 | 0.3541 | 0.4385 | 0.168% |
+| slow 1 | 3 | 3 | -3.047 | -3.004 | 16.97 | 17.03 | 3.875 | 3.934 | -3.603 | -3.634 | 0.057% |
+| slow 2 | 5 | 5 | -0.221 | -0.2948 | 9.599 | 9.567 | -0.6025 | -0.8792 | 0.3541 | 0.4385 | 0.278% |
 | slow 3 | 3 | 3 | -3.603 | -3.765 | 16.08 | 16.11 | 4.074 | 4.139 | -4.522 | -4.577 | 0.168% |
-| slow 4 | 4 | 4 | -3.603 | -3.575 | 11.72 | 11.76 | -9.161 | -9.121 | -3.047 | -3.129 | 0.085% |
+| slow 4 | 4 | 4 | -3.603 | -3.575 | 11.72 | 11.76 | -9.161 | -8.942 | -3.047 | -2.938 | 0.241% |
 | slow 5 | 5 | 5 | -2.489 | -2.43 | 7.725 | 7.861 | -6.154 | -6.026 | -0.6025 | -0.6455 | 0.136% |
 | fast 1 | 9 | 9 | 3.478 | 3.708 | -4.339 | -4.272 | 12.58 | 13.1 | -0.6025 | -0.5612 | 0.462% |
 | fast 2 | 11 | 11 | 2.885 | 2.895 | -13.08 | -13.02 | 1.904 | 2.032 | 3.478 | 3.48 | 0.126% |
@@ -114,9 +119,11 @@ largest ratio between old and new thresholds of the row.
 | fast 4 | 10 | 10 | 0.1621 | 0.09845 | -11.73 | -11.83 | 3.875 | 3.878 | 0.7394 | 0.6216 | 0.117% |
 | fast 5 | 11 | 11 | -0.4119 | -0.2948 | -16.5 | -16.55 | -5.974 | -6.154 | 2.295 | 2.378 | 0.191% |
 
-Every trim code is the same. 57 of the 60 thresholds agree within 0.2%, the resolution of both
-searches (each stops within 0.1% of its own transition). Three do not: tt sample 1 (0.24%), slow
-sample 1 (0.25%) and the low margin of fast sample 1 (0.46%).
+Every trim code is the same. 56 of the 60 thresholds agree within 0.2%, the resolution of both
+searches (each stops within 0.1% of its own transition). Four do not: the low margin of slow
+samples 2 and 4 (0.28% and 0.24%), and the normal threshold and low margin of fast sample 1 (0.22%
+and 0.46%). With a 0.2 ns step limit the same comparison gave 57 of 60, with 0.24% and 0.25% at
+tt sample 1 and slow sample 1, and the same 0.46% at fast sample 1.
 
 The last one we chased down, and it is not the new search. Bisected to 0.02% with the new
 procedures and the latch held at 0, that threshold came out at 1697.06 Ohm from a 1600 to 1800
@@ -149,17 +156,21 @@ and the same run moved by up to 25% from one try to the next, so every try is li
 
 The second old and third new slow runs ran side by side, so their ratio (30%) is the fairest. The
 whole `signoff sim` command, extraction included, took 76.6, 86.0 and 57.3 s before and 33.3,
-38.9 and 33.5 s after at tt, slow and fast, measured before the earlier plots were dropped.
+38.9 and 33.5 s after at tt, slow and fast, measured before the earlier plots were dropped. Those
+figures are at the 0.2 ns step limit.
 
-Slow is the slowest corner, because its decisions take longest (about 170 points each at the 0.2
-ns limit). Every sample of the 15 runs took 25 decisions, or 21 when the code was 0111, and so did
-the 6 fs_hot samples of `signoff sim signoff/noofuse.toml trim --corner fs_hot --samples 6 -j 2`
-(152 s of CPU for the six, extraction included).
+At the final bench (0.5 ns, margin searches on the two-code line, the circuit with the clamps),
+`signoff sim signoff/noofuse.toml trim --corner slow --samples 2 -j 1` took 46.1 s of CPU for the
+two samples, extraction included, so 23 s a run at slow. The README's cost table uses that figure
+for all 126 runs.
+
+Slow is the slowest corner, because its decisions take longest. Every sample of the 15 runs took
+25 decisions, or 21 when the code was 0111, and so did the 6 fs_hot samples of `signoff sim
+signoff/noofuse.toml trim --corner fs_hot --samples 6 -j 2` (152 s of CPU for the six, extraction
+included, at 0.2 ns).
 
 ## Model bench
 
-The model bench trims the transistors through the same procedures, with the wide bracket and a
-0.02% resolution, so it gains the step limit, KLU, the calibration's end reads and the held-1
-decisions but not the narrow brackets. `signoff sim signoff/noofuse.toml model --corner tt` gave
-the same figures before and after (transistor threshold 3007.6 Ohm, code 7, model threshold error
--0.024%), and took 43.7 s of CPU before and 30.7 s after, extraction included.
+The model bench trims the transistors through the same procedures and step limit, with KLU and the
+held-1 decisions. It searches each transistor threshold to 0.2%, first within 3% of the model's
+threshold and over the wide bracket only when that misses, and tries the model's trim code first.
