@@ -147,34 +147,39 @@ of the high code) is worked out in the project's note Margin threshold budget.
 
 ## Electrical characteristics
 
-Every figure names its run. Run ci-88b7714 is `.ci/run` on a clean clone of commit 88b7714,
-whose `signoff run` of the main configuration ended in SIGNOFF PASS. "Extracted" means the
-mirror, the reference leg and the comparator extracted from their layouts (capacitance only),
-with the mux and the wires between blocks as schematic with estimated loads. The model record is
-`make model-record`, the offset record `make offset` (tt, slow and fast) and the noise estimate
-`make noise`, each at 88b7714.
+Every figure names its run. Run ci-c171a69 is `.ci/run` on a clean clone of commit c171a69, on two
+cores, whose `signoff run` of every configuration ended in SIGNOFF PASS. In the "from" column,
+"drawn blocks extracted" is what signoff labels "on the schematic": the mirror, the reference leg
+and the comparator extracted from their layouts (capacitance only), with the mux and the wires
+between blocks as schematic with estimated loads. "Extracted" alone means one drawn block's own
+extracted layout. The model record is `make model-record`, the offset record `make offset` (tt,
+slow and fast) and the noise estimate `make noise`, each at commit 88b7714, before the power-down
+clamps and the discharge switch were added.
 
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
 high), fast (ff, 1.98 V, 85 C, resistors and capacitors low) and fs_hot (fs, 1.62 V, 85 C). The
 trim figures hold 40 fixed-seed mismatch samples of the mirror, the replica gate and the
 comparator at each of the first three corners and six at fs_hot, each trimmed at 1.8 V and 27 C
 with its code held. Wider crossings of the ranges are recorded in the project's note Crossings of
-the corners.
+the corners. The trim bench's own figures are good to about half a percent (record Trim bench
+cost, Old and new thresholds).
 
 ### Threshold
 
 | parameter | condition | min | max | unit | from | run |
 |---|---|---|---|---|---|---|
-| normal threshold after trim, error from 3 kOhm | tt, slow, fast, 40 samples each | -4.34 | +3.68 | % | extracted | ci-88b7714 |
-| normal threshold after trim | fs_hot, 6 samples | -0.22 | +3.68 | % | extracted | ci-88b7714 |
-| normal threshold before trim (code 0111) | tt, slow, fast, 40 samples each | -17.3 | +16.08 | % | extracted | ci-88b7714 |
-| low margin threshold after trim, error from 1.5 kOhm | tt, slow, fast, 40 samples each | -9.68 | +11.29 | % | extracted | ci-88b7714 |
-| low margin threshold after trim | fs_hot, 6 samples | -1.36 | +6.49 | % | extracted | ci-88b7714 |
-| high margin threshold after trim, error from 6 kOhm | tt, slow, fast, 40 samples each | -4.71 | +4.67 | % | extracted | ci-88b7714 |
+| normal threshold after trim, error from 3 kOhm | tt, slow, fast, 40 samples each | -3.95 | +3.71 | % | drawn blocks extracted | ci-c171a69 |
+| normal threshold after trim | fs_hot, 6 samples | +0.49 | +4.12 | % | drawn blocks extracted | ci-c171a69 |
+| normal threshold before trim (code 0111) | tt, slow, fast, 40 samples each | -17.23 | +18.19 | % | drawn blocks extracted | ci-c171a69 |
+| low margin threshold after trim, error from 1.5 kOhm | tt, slow, fast, 40 samples each | -9.19 | +13.72 | % | drawn blocks extracted | ci-c171a69 |
+| low margin threshold after trim | fs_hot, 6 samples | -0.73 | +10.43 | % | drawn blocks extracted | ci-c171a69 |
+| high margin threshold after trim, error from 6 kOhm | tt, slow, fast, 40 samples each | -5.87 | +4.25 | % | drawn blocks extracted | ci-c171a69 |
 | normal threshold after trim | 1,000 parts at each of tt, slow, fast, fs_hot | -4.61 | +4.73 | % | model | model record |
 | low margin threshold after trim | 1,000 parts at each corner | -12.88 | +17.84 | % | model | model record |
 | high margin threshold after trim | 1,000 parts at each corner | -5.74 | +6.79 | % | model | model record |
-| model threshold against the transistors' | tt, slow, fast, fs_hot, nominal part | -0.072 | -0.012 | % | model and extracted | ci-88b7714 |
+| model threshold against the transistors', at the transistors' code | tt, slow, fast, fs_hot, nominal part | -0.149 | -0.039 | % | model and drawn blocks extracted | ci-c171a69 |
+| the same at code 0111 | tt, slow, fast, fs_hot | -0.149 | -0.035 | % | model and drawn blocks extracted | ci-c171a69 |
+| the same at the mapped low and high margin codes | tt, slow, fast, fs_hot | -0.278 | +0.820 | % | model and drawn blocks extracted | ci-c171a69 |
 
 The low margin keeps the widest spread, because it carries half of the comparator offset's
 correction and up to half a unit of rounding (see the project's note Margin threshold budget).
@@ -183,34 +188,50 @@ correction and up to half a unit of rounding (see the project's note Margin thre
 
 | parameter | condition | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|
-| bit errors, pattern 0xB26A with intact fuses of 1 and 1.5 kOhm and blown fuses of 6 and 10 kOhm | tt, slow, fast, fs_hot | 0 | 0 | bits | extracted | ci-88b7714 |
-| `pd` falling to `done` | tt, slow, fast, fs_hot | 4.95 | 4.95 | us | extracted | ci-88b7714 |
-| bias wake, mirror within 1% of its settled current | tt, slow, fast, fs_hot | 366 to 392 | 392 | ns | extracted | ci-88b7714, model bench |
-| reference leg current at bit 0 against bit 15 | tt, slow, fast, fs_hot | -0.19 to -0.05 | | % | extracted | ci-88b7714 |
-| fuse node settling to 0.3%, 1 to 3 kOhm step | tt, slow, fast, fs_hot | 55 to 59 | 59 | ns | extracted | ci-88b7714, model bench |
-| comparator decision, 2 mV input | tt, slow, fast, fs_hot | 16.0 (tt) | 28.0 (fs_hot) | ns | extracted | ci-76e7092, strongarm configuration |
+| bit errors, pattern 0xB26A with intact fuses of 1 and 1.5 kOhm and blown fuses of 6 kOhm, 10 kOhm and 1 MOhm | tt, slow, fast, fs_hot | 0 | 0 | bits | drawn blocks extracted | ci-c171a69 |
+| bit errors, fuses at 0.9 and 1.1 times the nominal part's threshold, each right after a 1 MOhm fuse | tt, slow, fast, fs_hot | 0 | 0 | bits | drawn blocks extracted | ci-c171a69 |
+| threshold shift after a 1 MOhm fuse, against after a 1 kOhm fuse | tt, slow, fast, fs_hot | +0.111 to +0.178 | +0.178 | % | drawn blocks extracted | ci-c171a69 |
+| `pd` falling to `done` | tt, slow, fast, fs_hot | 4.95 | 4.95 | us | drawn blocks extracted | ci-c171a69 |
+| `pd` falling to `done`, read after an abort | | 50 to 51 | 51 | clock edges | model | sequencer bench, ci-c171a69 |
+| bias wake, mirror within 1% of its settled current | tt, slow, fast, fs_hot | 366 to 392 | 392 | ns | drawn blocks extracted | ci-c171a69, model bench |
+| reference leg current at bit 0 against bit 15 | tt, slow, fast, fs_hot | -0.177 to -0.034 | | % | drawn blocks extracted | ci-c171a69 |
+| fuse node settling to 0.3%, 1 to 3 kOhm step | tt, slow, fast, fs_hot | 55 to 59 | 59 | ns | drawn blocks extracted | ci-c171a69, model bench |
+| comparator decision, 2 mV input near 0.15 V | tt, slow, fast, fs_hot | 16.0 (tt) | 28.0 (fs_hot) | ns | extracted | ci-c171a69, strongarm configuration |
+| comparator decision, 2 mV input near 0.3 V (high margin tap) | tt, slow, fast, fs_hot | 14.0 (tt) | 22.5 (slow) | ns | extracted | ci-c171a69, strongarm configuration |
 
 The comparator decides within its strobe cycle (100 ns) with room at every corner, and the
 sequencer captures `cmp` only at the end of that cycle.
+
+### Fuse stress
+
+A read must not stress a fuse. The clamps hold `com` at vss in power-down, and the discharge
+empties it after every decision, so a fuse only sees the mirror's 50 uA and the small charge of
+the mux node when its channel opens.
+
+| parameter | condition | typ | max | unit | from | run |
+|---|---|---|---|---|---|---|
+| peak current into any fuse during a read, pattern with a 1 MOhm fuse | tt, slow, fast, fs_hot | 76.2 (tt) | 84.5 (fast) | uA | drawn blocks extracted | ci-c171a69 |
+| charge above the read current, worst bit change | tt, slow, fast, fs_hot | 0.31 (tt) | 0.42 (fs_hot) | pC | drawn blocks extracted | ci-c171a69 |
+| charge above the read current into bit 0 at wake | tt, slow, fast, fs_hot | | 0.00001 | pC | drawn blocks extracted | ci-c171a69 |
 
 ### Supply and bias
 
 | parameter | condition | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| average vdda current during a read | tt | | 97.3 | | uA | extracted | ci-88b7714 |
-| average vdda current during a read | slow, fast, fs_hot | 93.5 | | 101.7 | uA | extracted | ci-88b7714 |
-| vdda current in power-down | fast (1.98 V, 85 C) | | | 0.015 | uA | extracted | ci-88b7714 |
-| vdda current in power-down | fs, 1.62 V, 85 C | | | 0.045 | uA | extracted | crossings record, after the comparator's resize |
-| vdda current 0.5 to 1 us after `done` | tt, slow, fast, fs_hot | | | 0.047 | uA | extracted | ci-88b7714 |
-| mirror output current change, fuse node 0 to 0.6 V | tt, slow, fast, fs_hot | | | 0.40 | % | extracted | ci-88b7714 |
-| `iref` pin voltage at 10 uA | tt, slow, fast, fs_hot | 0.523 | | | V | extracted | ci-88b7714 |
-| mirror ratio, fuse over reference output, sigma | 40 samples at each corner | | 0.64 to 1.07 | | % | extracted | model record |
+| average vdda current during a read | tt | | 96.7 | | uA | drawn blocks extracted | ci-c171a69 |
+| average vdda current during a read | slow, fast, fs_hot | 92.9 | | 101.2 | uA | drawn blocks extracted | ci-c171a69 |
+| vdda current in power-down | fast (1.98 V, 85 C) | | | 0.017 | uA | drawn blocks extracted | ci-c171a69 |
+| vdda current in power-down | fs, 1.62 V, 85 C | | | 0.045 | uA | drawn blocks extracted | crossings record, before the clamps |
+| vdda current 0.5 to 1 us after `done` | tt, slow, fast, fs_hot | | | 0.052 | uA | drawn blocks extracted | ci-c171a69 |
+| mirror output current change, fuse node 0 to 0.6 V | tt, slow, fast, fs_hot | | | 0.40 | % | drawn blocks extracted | ci-c171a69 |
+| `iref` pin voltage at 10 uA | tt, slow, fast, fs_hot | 0.523 | | | V | drawn blocks extracted | ci-c171a69 |
+| mirror ratio, fuse over reference output, sigma | 40 samples at each corner | | 0.64 to 1.07 | | % | drawn blocks extracted | model record |
 
 ### Comparator
 
 | parameter | condition | typ | unit | from | run |
 |---|---|---|---|---|---|
-| input offset, nominal part | tt, slow, fast, fs_hot | 0.24 to 0.51 | mV | extracted | ci-88b7714, model bench |
+| input offset, nominal part | tt, slow, fast, fs_hot | 0.24 to 0.51 | mV | drawn blocks extracted | ci-c171a69, model bench |
 | input offset, sigma over 40 samples | tt, slow, fast | 3.6 to 4.1 | mV | extracted | offset record |
 | offset drift from 1.8 V and 27 C, sigma over 40 samples | slow, fast | 0.60 to 0.68 | mV | extracted | offset record |
 | input-referred noise, 100 kHz to 62.5 MHz (estimate from .noise) | tt, slow, fast | 0.33 to 0.37 | mV rms | schematic input stage | noise estimate |
@@ -225,11 +246,12 @@ the normal tap.
 
 | parameter | condition | figure | unit | from | run |
 |---|---|---|---|---|---|
-| worst setup slack, 10 MHz, 5% derate | slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) | 35.7 and 38.4 | ns | OpenROAD flow | ci-88b7714 |
-| worst hold slack | slow and fast | 0.433 and 0.117 | ns | OpenROAD flow | ci-88b7714 |
-| router violations | | 0 | | OpenROAD flow | ci-88b7714 |
-| sequencer die | sky130_fd_sc_hd | 111.5 x 111.5 | um | OpenROAD flow | ci-88b7714 |
-| drawn blocks | mirror, reference leg, comparator | 2901, 10016, 3696 | um2 | layout | ci-88b7714 |
+| worst setup slack, 10 MHz, 5% derate | slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) | 17.2 and 18.8 | ns | OpenROAD flow | ci-c171a69 |
+| worst hold slack, outputs against a dfxtp_1 D hold of 0.0136 ns | slow and fast | 0.322 and 0.107 | ns | OpenROAD flow | ci-c171a69 |
+| unconstrained endpoints and other check_setup warnings | | 0 and 0 | | OpenROAD flow | ci-c171a69 |
+| router violations | | 0 | | OpenROAD flow | ci-c171a69 |
+| sequencer die | sky130_fd_sc_hd | 111.6 x 111.6 | um | OpenROAD flow | ci-c171a69 |
+| drawn blocks | mirror, reference leg, comparator | 2901, 10016, 3696 | um2 | layout | ci-c171a69 |
 
 The mux is not drawn yet, so the macro's total area is not given.
 
@@ -242,7 +264,7 @@ run and its netlists in its footnote.
 
 ![A read of the pattern 0xB26A at the slow corner](read-slow.png)
 
-![Normal threshold after trim over the mismatch samples, run ci-88b7714](trimmed-threshold.png)
+![Normal threshold after trim over the mismatch samples, run ci-c171a69](trimmed-threshold.png)
 
 ![Model thresholds against the trim code at each corner, margins mapped](model-threshold-vs-code.png)
 
