@@ -61,12 +61,8 @@ set status [catch {
   set figures [dict create]
 
   # block runs at the trim conditions and at the corner
-  set blocks [open_block_deck $folder model_blocks "noofuse model bench blocks" \
-    [model_decks::blocks] "i(vfuse) v(com) i(vref) v(sense)"]
-  set transient [open_block_deck $folder model_transient "noofuse model bench wake and settle" \
-    [model_decks::transient] "i(vwake_ref) v(com)"]
-  set comparator [open_block_deck $folder model_comparator "noofuse model bench comparator" \
-    [model_decks::comparator] ""]
+  set decks [open_model_block_decks $folder "noofuse model bench"]
+  dict with decks {}
   set corner_parameters [model_parameter_files $folder $blocks $transient $comparator \
     $corner $vdd $temp benches/model.tcl]
   set trim_file [file join $folder model_trim.txt]

@@ -24,12 +24,8 @@ set status [catch {
   set corner  [environment SIGNOFF_CORNER]
   set vdd     [environment SIGNOFF_VDD]
   set temp    [environment SIGNOFF_TEMP]
-  set blocks [open_block_deck $folder model_blocks "noofuse sequencer bench blocks" \
-    [model_decks::blocks] "i(vfuse) v(com) i(vref) v(sense)"]
-  set transient [open_block_deck $folder model_transient "noofuse sequencer bench wake and settle" \
-    [model_decks::transient] "i(vwake_ref) v(com)"]
-  set comparator [open_block_deck $folder model_comparator "noofuse sequencer bench comparator" \
-    [model_decks::comparator] ""]
+  set decks [open_model_block_decks $folder "noofuse sequencer bench"]
+  dict with decks {}
   model_parameters::write_file $parameters \
     [block_parameters $blocks $transient $comparator $vdd $temp] \
     "core model parameters, block runs of benches/sequencer.tcl at $corner, $vdd V and $temp C"

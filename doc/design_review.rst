@@ -4,7 +4,7 @@ Design review of the read plan
 The plan was broken against concrete cases before any circuit was drawn, and a second pass on the
 read sequence and the trim followed. The built read path was then reviewed against runs at the
 corners and at the crossings of the ranges (cases X1 to X4). The signed-off core was reviewed again
-against its CI run (cases Z1 to Z13). Each case that held is below with its fix and what covers
+against its CI run (cases Z1 to Z14). Each case that held is below with its fix and what covers
 it. A case marked pending is covered by a part that is not built yet and
 stands in ``signoff/pending``.
 
@@ -316,3 +316,12 @@ stands in ``signoff/pending``.
      - minor
      - Both stand in ``signoff/pending`` under keys without a colon.
      - ``signoff/pending``, printed by CI
+   * - Z14
+     - With the discharge, each fuse select is the AND of its register with the inverse of
+       ``discharge``, and both change at the edge that captures ``cmp``. If ``discharge`` falls
+       before the select register moves to the next bit, the old select can pulse for a few tens
+       of picoseconds at gate level.
+     - minor
+     - No change yet. Such a pulse is shorter than the kit buffer's delay on each select, but no
+       run shows it, because the sequencer is simulated as RTL.
+     - none yet; a gate-level simulation of the routed sequencer is not built

@@ -47,6 +47,17 @@ proc open_block_deck {folder name title body saves} {
   return $session
 }
 
+# The three block decks of the model's parameters, as a dict of blocks, transient and comparator
+proc open_model_block_decks {folder title} {
+  return [dict create \
+    blocks [open_block_deck $folder model_blocks "$title blocks" \
+      [model_decks::blocks] "i(vfuse) v(com) i(vref) v(sense)"] \
+    transient [open_block_deck $folder model_transient "$title wake and settle" \
+      [model_decks::transient] "i(vwake_ref) v(com)"] \
+    comparator [open_block_deck $folder model_comparator "$title comparator" \
+      [model_decks::comparator] ""]]
+}
+
 # Supplies, temperature and the sources that follow the supply
 proc block_conditions {session volts celsius} {
   foreach source {vdda vccd vbias} {
