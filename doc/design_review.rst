@@ -3,10 +3,10 @@ Design review of the read plan
 
 The plan was broken against concrete cases before any circuit was drawn, and a second pass on the
 read sequence and the trim followed. The built read path was then reviewed against runs at the
-corners and at the crossings of the ranges (cases X1 to X4). A review of the signed-off core against
-its CI run found cases Z1 to Z13, and the repairs brought up Z14. Each case that held is below with its fix and what covers
-it. A case marked pending is covered by a part that is not built yet and
-stands in ``signoff/pending``.
+corners and at the crossings of the ranges (cases X1 to X4). A review of the signed-off core
+against its CI run found cases Z1 to Z13, and the repairs brought up Z14. Each case that held is
+below with its fix and what covers it. A case marked pending is covered by a part that is not
+built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
