@@ -38,10 +38,8 @@ set stop_time 3.66u
 proc nominal_threshold {} {
   global root header netlist folder vdd temp calibration_ohm target_ohm bracket resolution_pct
   global trim_vdd trim_temp
-  set deck [file join $folder trim.sp]
-  trim_core::write_deck $deck "noofuse trim for the read after an open fuse" $root $header $netlist
-  set session [spice_session::open_deck $deck [file join $folder trim.log]]
-  spice_session::command $session "set num_threads=1"
+  set session [trim_core::open_session $folder trim "noofuse trim for the read after an open fuse" \
+    $root $header $netlist]
   set status [catch {
     trim_core::conditions $session $trim_vdd $trim_temp
     set code [trim_search::calibrate [list trim_core::code_read $session $calibration_ohm]]
@@ -118,11 +116,7 @@ set status [catch {
   puts $log $output
   close $log
   set lines [split $output \n]
-  foreach line $lines {
-    if {[regexp -nocase {^\s*(error|fatal)\b|\merror:|failed!|timestep too small|doanalyses} $line]} {
-      error "read deck: [string trim $line]"
-    }
-  }
+  spice_session::check $lines "in the read deck"
 
   set errors [history::bit_errors $lines $expected notes]
   set shift [history::shift_pct $lines $shift_pairs]

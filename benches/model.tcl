@@ -90,11 +90,8 @@ set status [catch {
     }
 
     # transistors, trimmed as the trim bench trims them, trying the model's code first
-    set deck [file join $folder model_core.sp]
-    trim_core::write_deck $deck "noofuse model bench core" $root $header $netlist
-    set core [spice_session::open_deck $deck [file join $folder model_core.log]]
+    set core [trim_core::open_session $folder model_core "noofuse model bench core" $root $header $netlist]
     lappend sessions $core
-    spice $core "set num_threads=1"
     trim_core::conditions $core $trim_vdd $trim_temp
     set code [model_comparison::calibrate_near [list trim_core::code_read $core $calibration_ohm] $model_code]
     dict set figures trim_code $code

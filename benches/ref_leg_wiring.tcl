@@ -24,7 +24,6 @@ close $out
 
 set session [spice_session::open_deck $deck [file join $folder ref_leg_wiring.log]]
 set status [catch {
-  spice_session::command $session "set num_threads=1"
   set figures [dict create]
   set selected vtrim0
   foreach code {0 7 15} {

@@ -45,7 +45,6 @@ puts $out ".end"
 close $out
 
 set session [spice_session::open_deck $deck [file join $folder strongarm_offset.log]]
-spice_session::command $session "set num_threads=1"
 set supply $trim_vdd
 
 proc set_conditions {volts celsius} {

@@ -30,10 +30,7 @@ set trim_temp 27
 # Each is just inside the widest that 6, 4, 6 and 5 bisection steps bring down to 0.2%.
 set spread_pct [dict create normal 6.5 untrimmed 1.6 low 6.5 high 3.2]
 
-set deck [file join $folder trim.sp]
-trim_core::write_deck $deck "noofuse trim bench" $root $header $netlist
-set session [spice_session::open_deck $deck [file join $folder trim.log]]
-spice_session::command $session "set num_threads=1"
+set session [trim_core::open_session $folder trim "noofuse trim bench" $root $header $netlist]
 
 # Threshold in Ohm at one tap and code, expected from the normal one at its code, or from the line
 # through the normal thresholds at two codes

@@ -44,3 +44,11 @@ check "a live session reads a divider, and an error stops it" {
   expect_error {spice_session::command $session "print v(nowhere)"} "*error*"
   spice_session::close_deck $session
 }
+
+check "ngspice errors among lines name where they came from" {
+  spice_session::check {{Circuit: divider} {v(out) = 0.5}} "in a deck"
+  expect_error {spice_session::check {{Circuit: divider} {Error: no such vector v(x)}} "in a deck"} \
+    "*error in a deck: Error: no such vector*"
+  expect_error {spice_session::check {{doAnalyses: TRAN:  Timestep too small}} "in a deck"} "*Timestep too small*"
+  spice_session::check {{doAnalyses: pause requested}} "in a deck" {{doAnalyses: pause requested}}
+}

@@ -46,7 +46,6 @@ proc stand_in_session {name params} {
   puts $channel ".end"
   close $channel
   set session [spice_session::open_deck $deck [file join $folder $name.log]]
-  spice_session::command $session "set num_threads=1"
   return $session
 }
 

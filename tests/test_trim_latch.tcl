@@ -35,7 +35,6 @@ proc held_one_read {name cell} {
 
   set session [spice_session::open_deck $deck [file join $folder $name.log]]
   set status [catch {
-    spice_session::command $session "set num_threads=1"
     strobe_decision::read $session {setp_b v(xdut.setp_b) setn_b v(xdut.setn_b) cmp v(cmp)} 1.8 0.1n 102n 0.2n 1
   } message]
   spice_session::close_deck $session

@@ -4,12 +4,15 @@ namespace eval spice_session {
   variable marker "@@noofuse-ready@@"
 }
 
+# A session on one deck, on one thread
 proc spice_session::open_deck {deck log} {
   set channel [open [list |stdbuf -oL ngspice -p $deck 2>@1] r+]
   fconfigure $channel -buffering line -blocking 1 -translation lf
   set logfile [open $log w]
   set session [dict create channel $channel log $logfile]
   command $session "echo started"
+  # CI runs many sessions at once
+  command $session "set num_threads=1"
   return $session
 }
 
@@ -35,13 +38,19 @@ proc spice_session::command {session text {expected {}}} {
     lappend lines $line
   }
   flush $logfile
+  check $lines "during '$text'" $expected
+  return $lines
+}
+
+# An ngspice error among lines is an error that names where it came from. Lines that match one of
+# the expected patterns exactly are not.
+proc spice_session::check {lines where {expected {}}} {
   foreach line $lines {
     if {[lsearch -exact $expected [string trim $line]] >= 0} continue
     if {[regexp -nocase {^\s*(error|fatal)\b|\merror:|failed!|checkvalid|not available|timestep too small|doanalyses} $line]} {
-      error "ngspice reported an error during '$text': $line"
+      error "ngspice reported an error $where: $line"
     }
   }
-  return $lines
 }
 
 proc spice_session::close_deck {session} {

@@ -45,6 +45,13 @@ proc trim_core::write_deck {path title root header netlist} {
   }
 }
 
+# The deck pair written into folder as NAME.sp and opened, with its log as NAME.log
+proc trim_core::open_session {folder name title root header netlist} {
+  set deck [file join $folder $name.sp]
+  write_deck $deck $title $root $header $netlist
+  return [spice_session::open_deck $deck [file join $folder $name.log]]
+}
+
 # Tcl reuses channel names, so the ngspice process id goes with it
 proc trim_core::session_key {session} {
   set channel [dict get $session channel]

@@ -38,32 +38,14 @@ proc trim_search::threshold {read low high resolution_pct} {
   if {!($low > 0 && $high > $low && $resolution_pct > 0)} {
     error "threshold bisection needs 0 < low < high and a positive resolution"
   }
-  set first $low
-  set last $high
-
-  while {($high / $low - 1.0) * 100.0 > $resolution_pct} {
-    set middle [expr {sqrt($low * $high)}]
-    if {[{*}$read $middle]} {
-      set high $middle
-    } else {
-      set low $middle
-    }
-  }
-
-  if {$low == $first && [{*}$read $first] != 0} {
-    error "threshold bisection not bracketed: reads blown at $first Ohm"
-  }
-  if {$high == $last && [{*}$read $last] != 1} {
-    error "threshold bisection not bracketed: reads intact at $last Ohm"
-  }
-  return [expr {sqrt($low * $high)}]
+  return [bisect $read $low $high $low $high $resolution_pct 2.0]
 }
 
 # The same search started in a narrow bracket, spread_pct either side of the expected threshold
 # and clipped to low and high. When it closes on a narrow end, that end is read, and if the
 # threshold lies beyond it the bracket steps outwards, first by the spread and then twice as far
-# each time, reading only its new end, until it holds the threshold or reaches low or high. Only the wide ends can fail,
-# as in threshold.
+# each time, reading only its new end, until it holds the threshold or reaches low or high. Only
+# the wide ends can fail, as in threshold.
 proc trim_search::threshold_near {read expected spread_pct low high resolution_pct} {
   if {!($low > 0 && $high > $low && $resolution_pct > 0 && $spread_pct > 0)} {
     error "threshold bisection needs 0 < low < high and a positive spread and resolution"
@@ -74,6 +56,13 @@ proc trim_search::threshold_near {read expected spread_pct low high resolution_p
   set factor [expr {1.0 + $spread_pct / 100.0}]
   set lower [expr {max(min($expected / $factor, $high / $factor), $low)}]
   set upper [expr {min(max($expected * $factor, $low * $factor), $high)}]
+  return [bisect $read $lower $upper $low $high $resolution_pct $factor]
+}
+
+# Bisection from lower and upper within the wide ends low and high, widening by factor, then its
+# square and so on, from an end that the search closed on and that proved wrong. Where lower and
+# upper are the wide ends already, no widening is possible and a wrong end is an error.
+proc trim_search::bisect {read lower upper low high resolution_pct factor} {
   set lower_known 0
   set upper_known 0
 

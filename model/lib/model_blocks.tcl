@@ -40,7 +40,6 @@ proc open_block_deck {folder name title body saves} {
   model_decks::write $deck $title $header $netlist $body
   set session [spice_session::open_deck $deck [file join $folder $name.log]]
   lappend ::sessions $session
-  spice $session "set num_threads=1"
   if {$saves ne ""} {
     spice $session "save $saves"
   }
