@@ -156,7 +156,7 @@ same run took up to 30% more or less CPU at other hours on this shared host.
 Run ci-c171a69, the whole of `.ci/run` on a clean clone under `taskset -c 0,1`, took 30.1 minutes
 (1,805 s) and 3,447 s of CPU (3,300 s user, 147 s system), package installation included. Run
 ci-18e6437, `.ci/run` on a clean clone of commit 18e6437 beside the checkout on all eight cores,
-took 9.3 minutes and 3,242 s of CPU (3,082 s user, 162 s system), gave the same figure for every
+took 9.3 minutes and 3,244 s of CPU (3,082 s user, 162 s system), gave the same figure for every
 row above and caught the same planted faults. That
 is less than the table's total, because the table takes every run at its bench's slowest corner.
 Before these changes the same CI took 95 minutes on two cores (11,200 s of CPU), most of it the
