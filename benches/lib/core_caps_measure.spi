@@ -2,6 +2,9 @@
 * the operating point. The deck instantiates the core as xcore and feeds xcore.com and xcore.sense
 * from the current sources icom and isense, both at ac 0.
 .control
+
+* The comparator's 10 kOhm and 0.5 pF input network rolls the figure off from about 300 kHz, and
+* nodes held only by off devices move it below 1 kHz, so the two frequencies are 10 and 100 kHz.
 set f_low = 1e4
 set f_high = 1e5
 
@@ -47,11 +50,11 @@ else
   let sense_ff = $sense_low
   let com_decade_pct = ($com_high / $com_low - 1) * 100
   let sense_decade_pct = ($sense_high / $sense_low - 1) * 100
-  * A capacitance that moves by more than 1% over the decade is not a plain capacitance (a
-  * resistance in series, or the switch left open), so nothing is printed for it.
   if (com_ff le 0) or (sense_ff le 0)
     echo "core_caps_measure: a capacitance is not positive (com $com_low fF, sense $sense_low fF)"
   else
+    * A capacitance that moves by more than 1% over the decade sits behind a resistance (a switch
+    * left open, say), so nothing is printed.
     if (abs(com_decade_pct) gt 1) or (abs(sense_decade_pct) gt 1)
       echo "core_caps_measure: the admittance is not capacitive over the decade (com $&com_decade_pct %, sense $&sense_decade_pct %)"
     else
