@@ -87,7 +87,6 @@ line "* word and done for measurement"
 line "Aword \[[join $word_digital]\] \[[join [lmap n [concat $word_nodes done] {string cat $n _out}]]\] logic_out"
 line ""
 line "* core"
-line ".include cells/noofuse_core.spice"
 core_instance discharge
 line ""
 line "* fuse and cal pin capacitance"

@@ -88,11 +88,11 @@ proc write_read_deck {path code threshold_ohm} {
   }
   puts $out ""
 
-  # The fixture names its paths from the project root.
+  # The fixture names the cosimulation model from the project root.
   set channel [open [file join $root benches read_fixture.spi]]
   set fixture [read $channel]
   close $channel
-  puts $out [string map [list {$ROOT} $root {.include cells/} ".include $root/cells/"] $fixture]
+  puts $out [string map [list {$ROOT} $root] $fixture]
 
   puts $out ".control"
   puts $out "set num_threads=1"

@@ -92,7 +92,6 @@ Xtrim_sel15_buffer trim_sel15_seq 0 0 vccd vccd trim_sel15 sky130_fd_sc_hd__buf_
 Aword [word15_d word14_d word13_d word12_d word11_d word10_d word9_d word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d done_d] [word15_out word14_out word13_out word12_out word11_out word10_out word9_out word8_out word7_out word6_out word5_out word4_out word3_out word2_out word1_out word0_out done_out] logic_out
 
 * core
-.include cells/noofuse_core.spice
 Xcore vdda 0 iref apd strobe discharge
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_sel5 trim_sel6 trim_sel7 trim_sel8 trim_sel9 trim_sel10 trim_sel11 trim_sel12 trim_sel13 trim_sel14 trim_sel15

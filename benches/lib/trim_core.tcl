@@ -34,7 +34,6 @@ proc trim_core::write_deck {path title root header netlist} {
     puts $out $deck_title
     puts $out ".include $header"
     puts $out ".include $netlist"
-    puts $out ".include [file join $root cells noofuse_core.spice]"
     puts $out ".include [file join $root benches trim_fixture.spi]"
     puts $out ".option klu noinit"
     set high [expr {$held ? 1.8 : 0}]
