@@ -7,7 +7,7 @@ MAIN := signoff/noofuse.toml
 RTL := rtl/noofuse_pkg.sv rtl/noofuse_seq.sv
 COSIM := build/rtl/noofuse_seq_cosim
 
-DRAWN := sccm_mirror ref_leg strongarm
+DRAWN := sccm_mirror ref_leg strongarm fuse_mux
 GDS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -31,6 +31,9 @@ build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds build/mag/$*
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -30 build/gds/$*.log; exit 1; }
 	test -s $@
+
+# the reference leg and the mux draw their gates from one file
+build/gds/ref_leg.gds build/gds/fuse_mux.gds: layout/gate_row.tcl
 
 # d_cosim loads the compiled file by this exact name, so no .vvp suffix
 $(COSIM): $(RTL) tb/noofuse_seq_cosim.sv
