@@ -42,6 +42,12 @@ Xchannel15 vdda vss sel15 com fuse15 fuse_mux_gate
 * calibration channel
 Xchannel16 vdda vss sel16 com cal fuse_mux_gate
 
+* row end dummies, off, pin side on vss
+* They give the end channels the same neighbours as the rest. Their com side is on com, so
+* com carries nineteen gate drains against the seventeen on sense in ref_leg.
+Xdummy0 vdda vss vss com vss fuse_mux_gate
+Xdummy1 vdda vss vss com vss fuse_mux_gate
+
 * power-down clamp
 * Holds com at vss while the core is off. Floating, com charges above vdda and dumps that into
 * bit 0's fuse at wake. Minimum size, because it only holds the node: off at ff, 1.98 V and
