@@ -115,8 +115,8 @@ Xmargin1 vdda vss margin_sel1 sense normal ref_leg_gate
 Xmargin2 vdda vss margin_sel2 sense top ref_leg_gate
 
 * sense load matched to com
-* With the three margin gates, sense carries seventeen channels like com, so
-* the junction part of the match follows every corner.
+* With the three margin gates, sense carries seventeen channels, as many as com
+* has selectable ones. com also carries the mux's two row-end dummies.
 Xdummy0 vdda vss vss sense vss ref_leg_gate
 Xdummy1 vdda vss vss sense vss ref_leg_gate
 Xdummy2 vdda vss vss sense vss ref_leg_gate
