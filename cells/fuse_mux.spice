@@ -42,12 +42,11 @@ Xchannel15 vdda vss sel15 com fuse15 fuse_mux_gate
 * calibration channel
 Xchannel16 vdda vss sel16 com cal fuse_mux_gate
 
-* row end dummies, off, pin side on vss
-* They give the end channels the same neighbours as the rest. Their com side is on com, so
-* com carries nineteen gate drains against the seventeen on sense in ref_leg, 27 fF more
-* with every channel off at typical (extracted, com at 0.3 V).
-Xdummy0 vdda vss vss com vss fuse_mux_gate
-Xdummy1 vdda vss vss com vss fuse_mux_gate
+* row end dummies, every side on vss
+* They give the end channels the same neighbours as the rest. Their com side stays off com, so
+* com carries seventeen gate drains like sense in ref_leg.
+Xdummy0 vdda vss vss vss vss fuse_mux_gate
+Xdummy1 vdda vss vss vss vss fuse_mux_gate
 
 * power-down clamp
 * Holds com at vss while the core is off. Floating, com charges above vdda and dumps that into

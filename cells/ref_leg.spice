@@ -115,8 +115,7 @@ Xmargin1 vdda vss margin_sel1 sense normal ref_leg_gate
 Xmargin2 vdda vss margin_sel2 sense top ref_leg_gate
 
 * sense load matched to com
-* With the three margin gates, sense carries seventeen channels, as many as com
-* has selectable ones. com also carries the mux's two row-end dummies.
+* With the three margin gates, sense carries seventeen channels, as many as com.
 Xdummy0 vdda vss vss sense vss ref_leg_gate
 Xdummy1 vdda vss vss sense vss ref_leg_gate
 Xdummy2 vdda vss vss sense vss ref_leg_gate

@@ -44,12 +44,13 @@ set com_x 0.35
 set pin_x 2.2
 foreach {slot name} $gates {
   set x [slot_x $slot]
-  bus_via [expr {$x + $com_x}] $com_bus
   switch -glob $name {
     channel* {
+      bus_via [expr {$x + $com_x}] $com_bus
       rect metal2 [expr {$x + $pin_x}] 14.4 [expr {$x + $pin_x + 0.3}] $top_edge
     }
     dummy* {
+      bus_via [expr {$x + $com_x}] $vss_bus
       bus_via [expr {$x + $pin_x}] $vss_bus
       rect via1 [expr {$x + 0.93}] 0.87 [expr {$x + 1.19}] 1.13
     }

@@ -1,6 +1,6 @@
 # fuse_mux layout: dummy channels missing from the schematic
 
-The mux row ends in a dummy channel on each side, drawn like the reference leg's dummies: `sel` and the pin side on vss, the com side on the `com` spine.
+The mux row ends in a dummy channel on each side, drawn like the channels, with `sel`, the pin side and the com side on vss.
 
 ## What failed
 
@@ -12,4 +12,4 @@ The schematic had only the seventeen channels, the clamp and the discharge switc
 
 ## Fix
 
-`Xdummy0` and `Xdummy1` were added to the schematic with `sel` and the pin on vss. The next extraction matched, and `signoff run signoff/fuse_mux.toml` passed DRC, LVS and the on-resistance row. Note that `com` now carries nineteen gate drains while `sense` in the reference leg carries seventeen.
+`Xdummy0` and `Xdummy1` were added to the schematic with `sel` and the pin on vss, and the next extraction matched. With their com side on the spine, though, `com` carried nineteen gate drains against the seventeen on `sense`, 27 fF more at typical with every channel off (extracted, `com` at 0.3 V), about 7% against the 5% budget on the difference. The dummies' com side was therefore moved from the spine to the metal3 vss bus, in the layout and the schematic, so both inputs carry seventeen gates. `signoff run signoff/fuse_mux.toml` then passed DRC, LVS and the on-resistance row.
