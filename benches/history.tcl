@@ -96,9 +96,13 @@ proc write_read_deck {path code threshold_ohm} {
 
   puts $out ".control"
   puts $out "set num_threads=1"
-  puts $out "save strobe vccd cmp xcore.com xcore.sense xcore.xcomparator.setp_b xcore.xcomparator.setn_b"
+  set setp [trim_core::comparator_net $netlist setp_b]
+  set setn [trim_core::comparator_net $netlist setn_b]
+  puts $out "save strobe vccd cmp xcore.com xcore.sense $setp $setn"
   # a 2 ns step limit, as in the read deck; the shift at fs_hot moved by 0.001%
   puts $out "tran 0.5n $stop_time 0 2n"
+  puts $out "let setp_b = v($setp)"
+  puts $out "let setn_b = v($setn)"
   puts $out "let bits = [llength $pattern]"
   puts $out ".endc"
   puts $out ".include [file join $root benches lib history_measure.spi]"

@@ -72,6 +72,8 @@ check "history levels read at the strobe and the capture" {
   puts $channel ".include [file join $root tests cases history_waves.spi]"
   puts $channel ".control"
   puts $channel "let bits = 8"
+  puts $channel "let setp_b = v(xcore.xcomparator.setp_b)"
+  puts $channel "let setn_b = v(xcore.xcomparator.setn_b)"
   puts $channel ".endc"
   puts $channel ".include [file join $root benches lib history_measure.spi]"
   puts $channel ".end"

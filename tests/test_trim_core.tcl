@@ -97,3 +97,22 @@ check "expected thresholds from two codes refuse one code or garbled input" {
   expect_error {trim_core::expected_from_two 3000.0 3 -1 7 high 7} "*not a resistance*"
   expect_error {trim_core::expected_from_two 3000.0 3 3300.0 7 high 16} "*not one of 0 to 15*"
 }
+
+check "comparator nets are named as the flat extraction or the schematic names them" {
+  set flat [file join $root tests cases core_netlist_flat.spice]
+  set schematic [file join $root tests cases core_netlist_schematic.spice]
+  expect_equal [trim_core::comparator_net $flat setp_b] xcore.xcomparator_setp_b
+  expect_equal [trim_core::comparator_net $flat q] xcore.xcomparator_q
+  expect_equal [trim_core::comparator_net $flat qb] xcore.xcomparator_qb
+  expect_equal [trim_core::comparator_net $schematic setp_b] xcore.xcomparator.setp_b
+  expect_equal [trim_core::comparator_net $schematic qb] xcore.xcomparator.qb
+}
+
+check "comparator nets are refused from a core without a comparator or without a netlist" {
+  expect_error {trim_core::comparator_net [file join $root tests cases core_netlist_no_comparator.spice] setp_b} \
+    "*no comparator net setp_b*"
+  expect_error {trim_core::comparator_net [file join $root tests cases core_netlist_flat.spice] setn} \
+    "*no comparator net setn*"
+  expect_error {trim_core::comparator_net [file join $root tests cases no_such_netlist.spice] setp_b} \
+    "*no such file*"
+}

@@ -1,6 +1,6 @@
-* Levels at each strobe of a short read, for benches/lib/history.tcl. The deck sets the vector
-* bits (how many strobes to read) and saves strobe, vccd, xcore.com, xcore.sense, cmp and the
-* comparator's set outputs xcore.xcomparator.setp_b and xcore.xcomparator.setn_b.
+* Levels at each strobe of a short read, for benches/lib/history.tcl. The deck saves strobe, vccd,
+* xcore.com, xcore.sense and cmp, and sets the vectors bits (how many strobes to read) and setp_b
+* and setn_b (the comparator's set outputs).
 .control
 let half = vecmax(v(vccd))/2
 let bit = 0
@@ -19,8 +19,8 @@ while bit lt bits
     let cmp_level = -1
     meas tran com_level find v(xcore.com) at=$&t_inputs
     meas tran sense_level find v(xcore.sense) at=$&t_inputs
-    meas tran setp_level find v(xcore.xcomparator.setp_b) at=$&t_capture
-    meas tran setn_level find v(xcore.xcomparator.setn_b) at=$&t_capture
+    meas tran setp_level find setp_b at=$&t_capture
+    meas tran setn_level find setn_b at=$&t_capture
     meas tran cmp_level find v(cmp) at=$&t_capture
     echo "strobe$&bit = $&t_strobe"
     echo "com$&bit = $&com_level"

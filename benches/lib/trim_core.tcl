@@ -9,7 +9,8 @@ namespace eval trim_core {
   variable selected {}
   variable supply 1.8
   variable margin_sources [dict create low vmargin_sel0 normal vmargin_sel1 high vmargin_sel2]
-  variable nodes [dict create setp_b v(xcore.xcomparator.setp_b) setn_b v(xcore.xcomparator.setn_b) cmp v(cmp)]
+  # probes of the decision, named when the deck is written
+  variable nodes {}
   # The sequencer captures cmp at the edge that ends the strobe cycle, just before strobe falls.
   variable capture_ns 102n
   variable step_ns 0.1n
@@ -24,11 +25,30 @@ namespace eval trim_core {
   variable sessions [dict create]
 }
 
+# Probe of a net inside the core's comparator. The flat extraction of the drawn core names it
+# xcomparator_NET, and the schematic core xcomparator.NET.
+proc trim_core::comparator_net {netlist net} {
+  set channel [open $netlist]
+  set text [::read $channel]
+  close $channel
+  if {[regexp "\\mxcomparator_$net\\M" $text]} {
+    return xcore.xcomparator_$net
+  }
+  if {[regexp -line -nocase {^\s*xcomparator\s} $text]} {
+    return xcore.xcomparator.$net
+  }
+  error "no comparator net $net in $netlist"
+}
+
 # Deck of the core on the trim fixture, and beside it the same deck with the latch holding 1
 proc trim_core::write_deck {path title root header netlist} {
   variable latch_title
   variable held_one_deck
+  variable nodes
   set held_one_deck "[file rootname $path]_held_one[file extension $path]"
+  set nodes [dict create setp_b v([comparator_net $netlist setp_b]) \
+    setn_b v([comparator_net $netlist setn_b]) cmp v(cmp)]
+  set latch [list [comparator_net $netlist q] [comparator_net $netlist qb]]
   foreach {deck deck_title held} [list $path $title 0 $held_one_deck "$title, $latch_title" 1] {
     set out [open $deck w]
     puts $out $deck_title
@@ -38,7 +58,7 @@ proc trim_core::write_deck {path title root header netlist} {
     puts $out ".option klu noinit"
     set high [expr {$held ? 1.8 : 0}]
     set low [expr {$held ? 0 : 1.8}]
-    puts $out ".nodeset v(xcore.xcomparator.q)=$high v(xcore.xcomparator.qb)=$low v(cmp)=$high"
+    puts $out ".nodeset v([lindex $latch 0])=$high v([lindex $latch 1])=$low v(cmp)=$high"
     puts $out ".end"
     close $out
   }
