@@ -130,9 +130,8 @@ Xdummy10 vdda vss vss sense vss ref_leg_gate
 Xdummy11 vdda vss vss sense vss ref_leg_gate
 Xdummy12 vdda vss vss sense vss ref_leg_gate
 Xdummy13 vdda vss vss sense vss ref_leg_gate
-* 0.11 pF. With the string's own capacitance it matches the 0.2 pF fuse pin behind
-* the selected mux channel at typical. Bottom plate on vss.
-XCPIN sense vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+* No load capacitor. Extracted, the string, the top net and the sense bus already leave
+* sense about 13% heavier than com in the core, and a capacitor here only adds to that.
 
 * power-down clamp, the same device as the one on com in fuse_mux
 XCLAMP sense apd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

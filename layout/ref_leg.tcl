@@ -131,15 +131,6 @@ foreach x [list [expr {$origin_x - 1.3}] [expr {[slot_x 18] + 1.0}] [expr {[slot
   rect via1 [expr {$x + 0.05}] $ring_bottom [expr {$x + 0.55}] [expr {$ring_bottom + 0.5}]
 }
 
-# sense capacitor, bottom plate on the vss bus and top plate on the sense bus
-set cap_x [slot_x 27]
-set cap_y 7.0
-place [generate sky130_fd_pr__cap_mim_m3_1 w 7.4 l 7.4] $cap_x $cap_y
-identify xcpin
-rect metal3 [expr {$cap_x + 2.0}] [expr {$cap_y + 3.8}] [expr {$cap_x + 4.63}] [lindex $vss_bus 1]
-rect metal4 [expr {$cap_x - 3.5}] [expr {$cap_y + 3.4}] [expr {$cap_x - 1.5}] [lindex $sense_bus 1]
-rect via3 [expr {$cap_x - 3.3}] [expr {[lindex $sense_bus 0] + 0.2}] [expr {$cap_x - 1.7}] [expr {[lindex $sense_bus 1] - 0.2}]
-
 # sense clamp in the free slot right of margin0
 set clamp_x [slot_x 34]
 clamp $clamp_x xclamp
