@@ -136,10 +136,25 @@ rect metal1 [expr {$x_first - 2.415}] 10.205 [expr {$gate_exit + 0.16}] 11.045
 via1 $gate_exit 10.6
 rect metal2 [expr {$gate_exit - 0.16}] 10.45 82.16 10.75
 
-# output buses, equal in metal, length and vias
+# output buses between vss shields
+# The pair lies over a vss metal1 plate with a metal3 vss line on each side, joined past
+# the bus ends, so both buses see the same neighbours and not the array on one side and
+# the rail on the other.
 set bus_end [expr {$x_last + 0.4}]
+set shield_end [expr {$bus_end + 0.8}]
 rect metal3 -4.5 -12.55 $bus_end -12.05
 rect metal3 -4.5 -13.55 $bus_end -13.05
+rect metal3 -4.5 -11.65 $shield_end -11.25
+rect metal3 -4.5 -14.35 $shield_end -13.95
+rect metal3 [expr {$shield_end - 0.4}] -14.35 $shield_end -11.25
+rect metal1 -4.5 -14.1 [expr {$shield_end + 0.5}] -11.6
+for {set unit 0} {$unit < $last - 1} {incr unit} {
+  set x [expr {($unit + 0.5) * $pitch}]
+  via1 $x -14.15
+  via2 $x -14.15
+}
+via1 [expr {$shield_end - 0.2}] -12.8
+via2 [expr {$shield_end - 0.2}] -12.8
 
 # n-well with its tap ring, the top side under the vdda rail
 set ring_right [expr {$last * $pitch + 3.55}]
