@@ -17,19 +17,30 @@ all: build
 
 build: $(COSIM) fixtures layout
 
-# each script draws its block from the kit's generators and writes build/gds/CELL.gds
-layout: $(GDS)
+# each script draws its block from the kit's generators and writes build/gds/CELL.gds, and the
+# core, placed from the blocks' GDS, gets its abstract too
+layout: $(GDS) build/gds/noofuse_core.gds build/lef/noofuse_core.lef
 
 # the layout pictures in doc/, committed
-layout-png: $(GDS)
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+layout-png: $(GDS) build/gds/noofuse_core.gds
 	for cell in $(DRAWN); do \
 	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/layout-$$cell.png \
-	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/snapshot.py || exit 1; \
+	    -rd lyp=$(LYP) -r layout/snapshot.py || exit 1; \
 	done
+	klayout -zz -rd gds=build/gds/noofuse_core.gds -rd png=doc/layout-noofuse_core.png \
+	  -rd lyp=$(LYP) -rd height=260 -r layout/snapshot.py
 
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds build/mag/$*
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -30 build/gds/$*.log; exit 1; }
+	test -s $@
+
+build/gds/noofuse_core.gds: $(GDS) build/gds/fuse_mux.gds
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	CELL=$* $(MAGIC) layout/lef.tcl </dev/null >build/lef/$*.log 2>&1 || { tail -30 build/lef/$*.log; exit 1; }
 	test -s $@
 
 # d_cosim loads the compiled file by this exact name, so no .vvp suffix

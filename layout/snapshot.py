@@ -1,5 +1,5 @@
 # Writes a PNG of one drawn block for the docs, in the kit's layer colours:
-# klayout -zz -rd gds=IN -rd png=OUT -rd lyp=LAYERS -r layout/snapshot.py
+# klayout -zz -rd gds=IN -rd png=OUT -rd lyp=LAYERS [-rd height=PIXELS] -r layout/snapshot.py
 import pya
 
 view = pya.LayoutView()
@@ -9,4 +9,4 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 900, 600)
+view.save_image(png, 900, int(globals().get("height", 600)))
