@@ -84,6 +84,21 @@ proc place {cell name x y} {
   identify $name
 }
 
+# block sizes and slots
+# Both rows are cut into 6.9 um slots, the mux's from its west edge and the reference leg's
+# from 2.325 um in. A select pin lies 1.06 um into its slot and a fuse pin 2.35 um.
+set ref_width 376.55
+set mux_width 138.0
+set mirror_width 94.5
+set comparator_length 82.54
+set comparator_half 22.31
+proc mux_slot {slot} {
+  return [expr {$::row_x + 6.9 * $slot}]
+}
+proc ref_slot {slot} {
+  return [expr {$::row_x + 2.325 + 6.9 * $slot}]
+}
+
 # floorplan
 # The reference leg and the mux share their west edge. com and sense leave them at equal
 # heights above and below the comparator's axis, so their two routes are mirror images.
@@ -107,7 +122,7 @@ place strongarm xcomparator $comparator_x $axis
 select cell xcomparator
 clockwise 90
 select cell xcomparator
-move to [um [expr {$comparator_x - 82.54}]] [um [expr {$axis - 22.31}]]
+move to [um [expr {$comparator_x - $comparator_length}]] [um [expr {$axis - $comparator_half}]]
 select clear
 
 # a point of the comparator's own drawing
@@ -118,7 +133,7 @@ proc comparator {x y} {
 # mirror, flipped so that its outputs face east, with out_fuse level with com
 set mirror_x 11.5
 set mirror_y [expr {$com_y - 2.8}]
-set mirror_east [expr {$mirror_x + 94.5}]
+set mirror_east [expr {$mirror_x + $mirror_width}]
 place sccm_mirror xmirror $mirror_x $mirror_y
 select cell xmirror
 sideways
@@ -186,7 +201,7 @@ rect metal3 $mirror_east [expr {$com_y - 1.25}] [expr {$mirror_east + 0.85}] [ex
 via2 [expr {$mirror_east + 0.6}] [expr {$com_y - 1.0}]
 set top_x [expr {$jog_x + 3.0}]
 set top_y [expr {$ref_y + 27.6}]
-set top_pin [expr {$row_x + 11.575}]
+set top_pin [expr {[ref_slot 1] + 2.35}]
 path metal2 0.4 [list [expr {$mirror_east + 0.6}] [expr {$com_y - 1.0}] $top_x [expr {$com_y - 1.0}] \
     $top_x $top_y $top_pin $top_y]
 rect metal2 [expr {$top_pin - 0.15}] [expr {$ref_y + 26.2}] [expr {$top_pin + 0.15}] $top_y
@@ -195,14 +210,13 @@ rect metal2 [expr {$top_pin - 0.15}] [expr {$ref_y + 26.2}] [expr {$top_pin + 0.
 # Each line drops from the mux into the channel and runs east past the reference leg, then
 # south to the edge. The westmost takes the lowest track and the westmost column, so no two
 # lines cross.
-set lines {discharge 2.6 apd 5.4}
+set lines [list discharge [expr {[mux_slot 0] + 2.6}] apd [expr {[mux_slot 0] + 5.4}]]
 for {set channel_index 0} {$channel_index <= 16} {incr channel_index} {
-  lappend lines sel$channel_index [expr {14.86 + 6.9 * $channel_index}]
+  lappend lines sel$channel_index [expr {[mux_slot [expr {2 + $channel_index}]] + 1.06}]
 }
-set column_x0 [expr {$row_x + 376.55 + 1.45}]
+set column_x0 [expr {$row_x + $ref_width + 1.45}]
 set track 0
 foreach {name x} $lines {
-  set x [expr {$row_x + $x}]
   set y [expr {$ref_y + 29.2 + 1.2 * $track}]
   set column [expr {$column_x0 + 1.2 * $track}]
   rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$mux_y + 0.5}]
@@ -221,23 +235,25 @@ foreach {name x} $lines {
 
 # fuse and cal pins, straight up to the north edge
 for {set channel_index 0} {$channel_index <= 16} {incr channel_index} {
-  set x [expr {$row_x + 16.0 + 6.9 * $channel_index}]
-  rect metal2 $x [expr {$mux_y + 16.9}] [expr {$x + 0.3}] $height
+  set x [expr {[mux_slot [expr {2 + $channel_index}]] + 2.35}]
+  rect metal2 [expr {$x - 0.15}] [expr {$mux_y + 16.9}] [expr {$x + 0.15}] $height
 }
 
 # reference leg selects, straight down to the south edge
-set ref_pins {margin_sel0 231.085 margin_sel1 155.185 margin_sel2 10.285}
+set ref_pins {}
+foreach {name slot} {margin_sel0 33 margin_sel1 22 margin_sel2 1} {
+  lappend ref_pins $name [expr {[ref_slot $slot] + 1.06}]
+}
 for {set trim 0} {$trim < 16} {incr trim} {
-  lappend ref_pins trim_sel$trim [expr {258.685 + 6.9 * $trim}]
+  lappend ref_pins trim_sel$trim [expr {[ref_slot [expr {37 + $trim}]] + 1.06}]
 }
 foreach {name x} $ref_pins {
-  set x [expr {$row_x + $x}]
   rect metal2 [expr {$x - 0.13}] 0.0 [expr {$x + 0.13}] [expr {$ref_y + 0.5}]
 }
 
 # apd, from the mirror down the west side and east below the reference leg
 set apd_x 9.4
-set apd_ref [expr {$row_x + 242.325}]
+set apd_ref [expr {[ref_slot 34] + 5.4}]
 path metal2 0.4 [list [expr {$mirror_x + 0.3}] [expr {$mirror_y + 26.6}] $apd_x [expr {$mirror_y + 26.6}] $apd_x 0.2]
 via2 $apd_x 7.5
 path metal3 0.4 [list $apd_x 7.5 [dict get $column_of apd] 7.5]
@@ -268,7 +284,7 @@ rect metal3 0.0 [expr {$iref_y - 0.2}] [expr {$mirror_x + 1.2}] [expr {$iref_y +
 
 # supply ties
 # reference leg, both ends
-set ref_east [expr {$row_x + 376.0}]
+set ref_east [expr {$row_x + $ref_width - 0.55}]
 rect metal1 0.4 [expr {$ref_y + 0.6}] $row_x [expr {$ref_y + 1.4}]
 tie 0.4 [expr {$ref_y + 0.6}] 1.6 [expr {$ref_y + 1.4}]
 rect metal1 3.4 [expr {$ref_y + 13.6}] $row_x [expr {$ref_y + 14.3}]
@@ -279,7 +295,7 @@ rect metal1 $ref_east [expr {$ref_y + 13.6}] [expr {$width - 3.4}] [expr {$ref_y
 tie [expr {$width - 4.6}] [expr {$ref_y + 13.6}] [expr {$width - 3.4}] [expr {$ref_y + 14.3}]
 
 # mux, east end, up to the north rings
-set mux_east [expr {$row_x + 138.0}]
+set mux_east [expr {$row_x + $mux_width}]
 rect metal1 [expr {$mux_east - 1.0}] [expr {$mux_y + 0.6}] [expr {$mux_east + 5.0}] [expr {$mux_y + 1.4}]
 rect metal1 [expr {$mux_east - 1.0}] [expr {$mux_y + 13.6}] [expr {$mux_east + 3.0}] [expr {$mux_y + 14.3}]
 foreach {x y ring} [list [expr {$mux_east + 4.3}] [expr {$mux_y + 1.0}] 1.0 \
@@ -292,7 +308,7 @@ foreach {x y ring} [list [expr {$mux_east + 4.3}] [expr {$mux_y + 1.0}] 1.0 \
 # comparator: vss at its west end, vdda down to the south ring
 foreach offset {-9.5 9.5} {
   set y [expr {$axis + $offset}]
-  rect metal1 0.4 [expr {$y - 0.3}] [expr {$comparator_x - 82.0}] [expr {$y + 0.3}]
+  rect metal1 0.4 [expr {$y - 0.3}] [expr {$comparator_x - $comparator_length + 0.5}] [expr {$y + 0.3}]
   tie 0.4 [expr {$y - 0.3}] 1.6 [expr {$y + 0.3}]
 }
 lassign [comparator 8.7 -28.3] x y
@@ -328,14 +344,14 @@ for {set channel_index 0} {$channel_index <= 16} {incr channel_index} {
 foreach name {trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_sel5 trim_sel6 trim_sel7
     trim_sel8 trim_sel9 trim_sel10 trim_sel11 trim_sel12 trim_sel13 trim_sel14 trim_sel15
     margin_sel0 margin_sel1 margin_sel2} {
-  set x [expr {$row_x + [dict get $ref_pins $name]}]
+  set x [dict get $ref_pins $name]
   pin $name $index metal2 [expr {$x - 0.13}] 0.0 [expr {$x + 0.13}] 0.5
   incr index
 }
 for {set channel_index 0} {$channel_index <= 16} {incr channel_index} {
   set name [expr {$channel_index < 16 ? "fuse$channel_index" : "cal"}]
-  set x [expr {$row_x + 16.0 + 6.9 * $channel_index}]
-  pin $name $index metal2 $x [expr {$height - 0.5}] [expr {$x + 0.3}] $height
+  set x [expr {[mux_slot [expr {2 + $channel_index}]] + 2.35}]
+  pin $name $index metal2 [expr {$x - 0.15}] [expr {$height - 0.5}] [expr {$x + 0.15}] $height
   incr index
 }
 pin cmp $index metal2 [expr {$cmp_x - 0.2}] 0.0 [expr {$cmp_x + 0.2}] 0.5
