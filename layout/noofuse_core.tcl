@@ -38,14 +38,15 @@ proc via2 {x y} {
   rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# metal3 pads here are wider, since a via3 stacked on a via2 leaves them alone on metal3
+# The metal3 pad is wider than via2's, because on a stacked via it is all the metal3 there is
+# and must meet the area rule.
 proc via3 {x y} {
   rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
   rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
   rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# metal1 up to metal4 over an area, with arrays of cuts
+# stacked tie, metal1 to metal4
 proc tie {x1 y1 x2 y2} {
   foreach layer {metal1 metal2 metal3 metal4} {
     rect $layer $x1 $y1 $x2 $y2
@@ -116,7 +117,8 @@ set reach [expr {$com_y - $axis}]
 place ref_leg xreference $row_x $ref_y
 place fuse_mux xmux $row_x $mux_y
 
-# comparator, turned a quarter clockwise so that its inputs face the rows, com above
+# comparator
+# It is turned a quarter clockwise, so that its inputs face the rows with com above.
 set comparator_x 94.0
 place strongarm xcomparator $comparator_x $axis
 select cell xcomparator
@@ -125,12 +127,13 @@ select cell xcomparator
 move to [um [expr {$comparator_x - $comparator_length}]] [um [expr {$axis - $comparator_half}]]
 select clear
 
-# a point of the comparator's own drawing
+# comparator coordinates in the core
 proc comparator {x y} {
   return [list [expr {$::comparator_x + $y}] [expr {$::axis - $x}]]
 }
 
-# mirror, flipped so that its outputs face east, with out_fuse level with com
+# mirror
+# It is flipped to face its outputs east, with out_fuse level with com.
 set mirror_x 11.5
 set mirror_y [expr {$com_y - 2.8}]
 set mirror_east [expr {$mirror_x + $mirror_width}]
@@ -185,7 +188,7 @@ foreach side {1 -1} {
 }
 rect metal3 $rail_x [expr {$axis - 2.6}] [expr {$jog_x + 1.8}] [expr {$axis + 2.6}]
 
-# shields to the comparator's vss rail
+# shields to comparator vss
 foreach offset {-5.0 -1.5 0.0 1.5 5.0} {
   via1 [expr {$comparator_x - 0.2}] [expr {$axis + $offset}]
   via2 [expr {$comparator_x - 0.2}] [expr {$axis + $offset}]
@@ -233,13 +236,13 @@ foreach {name x} $lines {
   incr track
 }
 
-# fuse and cal pins, straight up to the north edge
+# fuse and cal pins
 for {set channel_index 0} {$channel_index <= 16} {incr channel_index} {
   set x [expr {[mux_slot [expr {2 + $channel_index}]] + 2.35}]
   rect metal2 [expr {$x - 0.15}] [expr {$mux_y + 16.9}] [expr {$x + 0.15}] $height
 }
 
-# reference leg selects, straight down to the south edge
+# reference leg selects
 set ref_pins {}
 foreach {name slot} {margin_sel0 33 margin_sel1 22 margin_sel2 1} {
   lappend ref_pins $name [expr {[ref_slot $slot] + 1.06}]
@@ -251,7 +254,7 @@ foreach {name x} $ref_pins {
   rect metal2 [expr {$x - 0.13}] 0.0 [expr {$x + 0.13}] [expr {$ref_y + 0.5}]
 }
 
-# apd, from the mirror down the west side and east below the reference leg
+# apd to all three blocks
 set apd_x 9.4
 set apd_ref [expr {[ref_slot 34] + 5.4}]
 path metal2 0.4 [list [expr {$mirror_x + 0.3}] [expr {$mirror_y + 26.6}] $apd_x [expr {$mirror_y + 26.6}] $apd_x 0.2]
@@ -260,7 +263,8 @@ path metal3 0.4 [list $apd_x 7.5 [dict get $column_of apd] 7.5]
 rect metal2 [expr {$apd_ref - 0.13}] 7.3 [expr {$apd_ref + 0.13}] [expr {$ref_y + 0.5}]
 via2 $apd_ref 7.5
 
-# strobe and cmp, out of the comparator's west end on metal4 and down the west side
+# strobe and cmp
+# They leave the comparator's west end on metal4, the one layer its drawing leaves free there.
 set strobe_x 7.0
 set cmp_x 8.2
 lassign [comparator -0.56 -78.07] x y
@@ -277,13 +281,12 @@ via3 $cmp_x $y
 via2 $cmp_x $y
 path metal2 0.4 [list $cmp_x $y $cmp_x 0.2]
 
-# iref, west on metal3
+# iref
 set iref_y [expr {$mirror_y + 22.7}]
 via2 [expr {$mirror_x + 1.0}] $iref_y
 rect metal3 0.0 [expr {$iref_y - 0.2}] [expr {$mirror_x + 1.2}] [expr {$iref_y + 0.2}]
 
-# supply ties
-# reference leg, both ends
+# reference leg ties
 set ref_east [expr {$row_x + $ref_width - 0.55}]
 rect metal1 0.4 [expr {$ref_y + 0.6}] $row_x [expr {$ref_y + 1.4}]
 tie 0.4 [expr {$ref_y + 0.6}] 1.6 [expr {$ref_y + 1.4}]
@@ -294,7 +297,7 @@ tie [expr {$width - 1.6}] [expr {$ref_y + 0.6}] [expr {$width - 0.4}] [expr {$re
 rect metal1 $ref_east [expr {$ref_y + 13.6}] [expr {$width - 3.4}] [expr {$ref_y + 14.3}]
 tie [expr {$width - 4.6}] [expr {$ref_y + 13.6}] [expr {$width - 3.4}] [expr {$ref_y + 14.3}]
 
-# mux, east end, up to the north rings
+# mux ties
 set mux_east [expr {$row_x + $mux_width}]
 rect metal1 [expr {$mux_east - 1.0}] [expr {$mux_y + 0.6}] [expr {$mux_east + 5.0}] [expr {$mux_y + 1.4}]
 rect metal1 [expr {$mux_east - 1.0}] [expr {$mux_y + 13.6}] [expr {$mux_east + 3.0}] [expr {$mux_y + 14.3}]
@@ -305,7 +308,7 @@ foreach {x y ring} [list [expr {$mux_east + 4.3}] [expr {$mux_y + 1.0}] 1.0 \
   tie [expr {$x - 0.3}] [expr {$height - $ring - 0.6}] [expr {$x + 0.3}] [expr {$height - $ring + 0.6}]
 }
 
-# comparator: vss at its west end, vdda down to the south ring
+# comparator ties
 foreach offset {-9.5 9.5} {
   set y [expr {$axis + $offset}]
   rect metal1 0.4 [expr {$y - 0.3}] [expr {$comparator_x - $comparator_length + 0.5}] [expr {$y + 0.3}]
@@ -317,7 +320,7 @@ via2 $x $y
 via3 $x $y
 rect metal4 [expr {$x - 0.5}] 3.0 [expr {$x + 0.5}] [expr {$y + 0.2}]
 
-# mirror: vss at its west end, vdda at its east end up to the north ring
+# mirror ties
 rect metal1 0.4 $mirror_y $mirror_x [expr {$mirror_y + 1.0}]
 tie 0.4 $mirror_y 1.6 [expr {$mirror_y + 1.0}]
 set x [expr {$mirror_east + 0.8}]
