@@ -22,28 +22,4 @@ Xreference vdda vss apd top margin_sel0 margin_sel1 margin_sel2
 
 Xcomparator vdda vss com sense strobe cmp strongarm
 
-* estimated wire loads
-* com runs past all seventeen mux channels to the mirror and comparator
-Cwire_com com vss 60f
-* sense is routed beside com to the comparator
-Cwire_sense sense vss 60f
-Cwire_top top vss 20f
-Cwire_cal cal vss 15f
-Cwire_fuse0 fuse0 vss 15f
-Cwire_fuse1 fuse1 vss 15f
-Cwire_fuse2 fuse2 vss 15f
-Cwire_fuse3 fuse3 vss 15f
-Cwire_fuse4 fuse4 vss 15f
-Cwire_fuse5 fuse5 vss 15f
-Cwire_fuse6 fuse6 vss 15f
-Cwire_fuse7 fuse7 vss 15f
-Cwire_fuse8 fuse8 vss 15f
-Cwire_fuse9 fuse9 vss 15f
-Cwire_fuse10 fuse10 vss 15f
-Cwire_fuse11 fuse11 vss 15f
-Cwire_fuse12 fuse12 vss 15f
-Cwire_fuse13 fuse13 vss 15f
-Cwire_fuse14 fuse14 vss 15f
-Cwire_fuse15 fuse15 vss 15f
-
 .ends noofuse_core
