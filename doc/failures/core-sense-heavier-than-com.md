@@ -20,4 +20,4 @@ At the bench's frequencies the mirror's reference output is a high impedance, so
 
 ## Fix
 
-The MIM is removed from the reference leg, schematic and layout, since any size only adds to the difference. On the extraction the bench then gives -13.1% at tt, -13.2% at slow and -12.8% at fast, still outside the row. About 175 fF more on `com` (a 9.4 um square MIM near the comparator, for example) would close it. That belongs to the core or the mux, so the row is listed in `signoff/pending` until then. With the bench's 0.2 pF fuse pin added, which the old MIM was sized for, the two nets now agree within 3% at every corner (+1.7% at tt, +0.8% at slow, +2.9% at fast).
+The MIM is removed from the reference leg, schematic and layout, since any size only adds to the difference. On the extraction the bench then gives -13.1% at tt, -13.2% at slow and -12.8% at fast, still outside the row. About 170 fF more on `com` would close it. A 9.2 um square MIM from `com` to vss, added to the extracted bench deck, gave +0.4% at tt, +1.2% at slow and -0.1% at fast. That belongs to the core or the mux, so the row is listed in `signoff/pending` until then. With the bench's 0.2 pF fuse pin added, which the old MIM was sized for, the two nets now agree within 3% at every corner (+1.7% at tt, +0.8% at slow, +2.9% at fast).
