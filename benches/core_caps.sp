@@ -19,24 +19,42 @@ Xcore vdda 0 iref 0 0 0
 + cal cmp noofuse_core
 Xcmp_buffer cmp 0 0 vccd vccd cmp_buf sky130_fd_sc_hd__buf_2
 
-* fuse 0 at the threshold, the others intact, no pin capacitance
+* fuse 0 at the threshold, the others intact, each with the 0.2 pF pin that every bench gives a
+* fuse, because the selected pin's load sits on com through a switch of under 200 Ohm
 Rfuse0 fuse0 0 3k
+Cfuse0_pin fuse0 0 0.2p
 Rfuse1 fuse1 0 1k
+Cfuse1_pin fuse1 0 0.2p
 Rfuse2 fuse2 0 1k
+Cfuse2_pin fuse2 0 0.2p
 Rfuse3 fuse3 0 1k
+Cfuse3_pin fuse3 0 0.2p
 Rfuse4 fuse4 0 1k
+Cfuse4_pin fuse4 0 0.2p
 Rfuse5 fuse5 0 1k
+Cfuse5_pin fuse5 0 0.2p
 Rfuse6 fuse6 0 1k
+Cfuse6_pin fuse6 0 0.2p
 Rfuse7 fuse7 0 1k
+Cfuse7_pin fuse7 0 0.2p
 Rfuse8 fuse8 0 1k
+Cfuse8_pin fuse8 0 0.2p
 Rfuse9 fuse9 0 1k
+Cfuse9_pin fuse9 0 0.2p
 Rfuse10 fuse10 0 1k
+Cfuse10_pin fuse10 0 0.2p
 Rfuse11 fuse11 0 1k
+Cfuse11_pin fuse11 0 0.2p
 Rfuse12 fuse12 0 1k
+Cfuse12_pin fuse12 0 0.2p
 Rfuse13 fuse13 0 1k
+Cfuse13_pin fuse13 0 0.2p
 Rfuse14 fuse14 0 1k
+Cfuse14_pin fuse14 0 0.2p
 Rfuse15 fuse15 0 1k
+Cfuse15_pin fuse15 0 0.2p
 Rcal cal 0 2932
+Ccal_pin cal 0 0.2p
 
 * measurement currents, switched on one at a time
 Icom 0 xcore.com dc 0 ac 0

@@ -99,7 +99,8 @@ proc model_decks::transient {} {
   lappend lines "Vwake_ref wake_top 0 0.35" ""
 
   lappend lines "* settle: at 20 ns the mux moves from channel 1 (1 kOhm, intact) to channel 0 (3 kOhm, at"
-  lappend lines "* the threshold), with the core's wire and comparator loads on com"
+  lappend lines "* the threshold), with the comparator on com, and on com and each pin the wiring that the"
+  lappend lines "* drawn core adds to the mux's (9 and 3 fF in its extraction)"
   lappend lines "Xsettle_apd_buffer 0 0 0 vccd vccd settle_apd $buffer"
   lappend lines "Xsettle_mirror vdda 0 settle_iref settle_apd com settle_top sccm_mirror"
   lappend lines "Vsettle_ref settle_top 0 0.35"
@@ -111,9 +112,9 @@ proc model_decks::transient {} {
   lappend lines "+ [lmap index [lsequence 16] {format fuse%d $index}] cal com fuse_mux"
   foreach index [lsequence 16] {
     lappend lines "Rfuse$index fuse$index 0 [expr {$index == 0 ? {3k} : {1k}}]"
-    lappend lines "Cfuse$index fuse$index 0 0.215p"
+    lappend lines "Cfuse$index fuse$index 0 0.203p"
   }
-  lappend lines "Rcal cal 0 2932" "Ccal cal 0 20.015p" "Ccom com 0 60f"
+  lappend lines "Rcal cal 0 2932" "Ccal cal 0 20.003p" "Ccom com 0 9f"
   lappend lines "Vsense sense_src 0 0.15" "Rsense sense_src sense 3k"
   lappend lines "Xcomparator vdda 0 com sense 0 cmp strongarm"
 

@@ -20,4 +20,8 @@ At the bench's frequencies the mirror's reference output is a high impedance, so
 
 ## Fix
 
-The MIM is removed from the reference leg, schematic and layout, since any size only adds to the difference. On the extraction the bench then gives -13.1% at tt, -13.2% at slow and -12.8% at fast, still outside the row. About 170 fF more on `com` would close it. A 9.2 um square MIM from `com` to vss, added to the extracted bench deck, gave +0.4% at tt, +1.2% at slow and -0.1% at fast. That belongs to the core or the mux, so the row is listed in `signoff/pending` until then. With the bench's 0.2 pF fuse pin added, which the old MIM was sized for, the two nets now agree within 3% at every corner (+1.7% at tt, +0.8% at slow, +2.9% at fast).
+The MIM is removed from the reference leg, schematic and layout, since any size only adds to the difference. Without it, and still with no pin capacitance, the bench gives -13.1% at tt, -13.2% at slow and -12.8% at fast.
+
+That bench left out the one load that `com` always carries in a read: the selected fuse pin, behind a switch of under 200 Ohm. Every other bench gives a fuse 0.2 pF on its pin, and the old MIM was sized with it, so the bench now does too, on all sixteen fuses and `cal`. On the extraction it gives +1.745% at tt, +0.826% at slow and +2.940% at fast (`signoff sim signoff/noofuse_core.toml core_caps --corner tt,slow,fast`), inside the 5% row.
+
+A MIM of about 170 fF on `com` would have met the row without the pin (a 9.2 um square in the bench deck gave +0.4%, +1.2% and -0.1%), but in a read the pin is always there, so it would have left `com` about 13% heavier than `sense`. The balance rests on the pin load, so a chip that puts more than 0.2 pF on its fuse pins, or the fuse programming switches with their 0.15 to 0.2 pF a pin, need this bench run again.
