@@ -4,7 +4,8 @@ Design review of the read plan
 The plan was broken against concrete cases before any circuit was drawn, and a second pass on the
 read sequence and the trim followed. The built read path was then reviewed against runs at the
 corners and at the crossings of the ranges (cases X1 to X4). A review of the signed-off core
-against its CI run found cases Z1 to Z13, and the repairs brought up Z14. Each case that held is
+against its CI run found cases Z1 to Z13, and the repairs brought up Z14. Drawing the mux and the
+whole core brought up C1 to C7. Each case that held is
 below with its fix and what covers it. A case marked pending is covered by a part that is not
 built yet and stands in ``signoff/pending``.
 
@@ -258,17 +259,18 @@ built yet and stands in ``signoff/pending``.
      - The extracted reference leg puts 149 fF of wiring on ``sense`` against an estimated 60 fF
        on the schematic ``com``, so the loads that the kickback budget relies on no longer match.
      - moderate
-     - Not changed in this step. The loads are matched once the mux and the core are drawn, with
-       a row on the extracted difference. Until then every threshold is measured through the real
-       strobe on the extracted leg, so the imbalance is inside the trim figures.
-     - the trim rows at every corner and sample
+     - The core is drawn and every row runs on its flat extraction. There ``sense`` came out
+       heavier than ``com``, so the reference leg's MIM was removed rather than resized (case C1).
+     - ``input_load_match`` in the core's configuration, at every corner
    * - Z6
      - The mirror's output buses have equal metal but unequal neighbours (gate coupling 24.8
        against 23.2 fF, vss 1.39 against 4.23 fF).
      - moderate
-     - Not changed in this step. The buses are redrawn with equal neighbours when the core is
-       drawn. The difference settles within the wake.
-     - ``wake_current`` at every corner
+     - Both buses now run over a vss plate between two vss lines. Extracted, their couplings to the
+       gate, vss and vdda agree within 1.1% (23.20 against 23.18 fF, 10.61 against 10.73 fF,
+       6.33 fF each).
+     - the mirror's extraction, read once (failure note on the mirror's bus neighbours);
+       ``wake_current`` at every corner
    * - Z7
      - The comparator's decision time was measured only at 0.15 V common mode, while the high
        margin tap sits near 0.3 V.
@@ -325,3 +327,58 @@ built yet and stands in ``signoff/pending``.
      - No change yet. Such a pulse is shorter than the kit buffer's delay on each select, but no
        run shows it, because the sequencer is simulated as RTL.
      - none yet; a gate-level simulation of the routed sequencer is not built
+   * - C1
+     - On the flat extraction of the drawn core ``sense`` carries the string above the normal tap,
+       the ``top`` net and the mirror's reference output behind it, and with the 0.11 pF MIM it was
+       22.5% heavier than ``com`` at tt (bench without pin capacitance).
+     - moderate
+     - The MIM is removed from the reference leg. The capacitance bench reads the core with the
+       bench fuse's 0.2 pF pin behind the selected channel, the load that every read has, and
+       the two inputs then agree within 3% at every corner. Without the pin ``sense`` is still
+       13% heavier. A chip with more on its fuse pins, and the programming switches, which add
+       0.15 to 0.2 pF a pin, must run the bench again.
+     - ``input_load_match`` (noofuse_core configuration, within 5% at tt, slow and fast)
+   * - C2
+     - The mux's two row-end dummies first had their com side on the spine, so ``com`` carried
+       nineteen gate drains against seventeen on ``sense``, 27 fF more at tt.
+     - minor
+     - The dummies' com side goes to the metal3 vss bus, in the layout and the schematic.
+     - the mux's LVS; ``input_load_match``
+   * - C3
+     - The comparator's inner nets take flat names in the core's extraction
+       (``xcomparator_setp_b``), and ngspice ignores a ``.nodeset`` on a net that does not exist,
+       so the trim bench's held-latch start was silently lost.
+     - moderate
+     - The trim and read-after-open benches read the net's name from the netlist they are given
+       and stop if neither form is there.
+     - tests of the trim core and the history bench
+   * - C4
+     - The benches drive the core through a kit buffer, simulated from the kit's transistor
+       netlist, and signoff labels every row of the main configuration "on the schematic" for it,
+       with every block of the core extracted.
+     - minor
+     - The buffer is listed in the main configuration with the kit's layout, extracted, so each
+       bench runs on extracted netlists alone and its rows are labelled so.
+     - the row labels of the main configuration
+   * - C5
+     - The model's settle deck kept an estimated 60 fF of wire on ``com`` and 15 fF on each pin.
+     - minor
+     - It takes the wiring that the drawn core adds to the mux in its extraction, 9 fF on
+       ``com`` and 3 fF on each pin.
+     - ``model_threshold`` and the model rows
+   * - C6
+     - ``out_fuse`` reaches ``com`` in about 4 um of metal3, while ``out_ref`` runs about 65 um,
+       mostly metal2, to ``top`` and crosses ``com``'s route once, 6.6 fF more. The floorplan
+       places the mirror above the comparator, and no placement that was tried avoided the
+       crossing.
+     - minor
+     - Not changed. ``top`` is driven by the mirror into the string, so the 6.6 fF adds only to
+       the wake's settling, of the 88 fF that the net carries in all.
+     - ``wake_current`` and the read rows at every corner
+   * - C7
+     - The core is 522 by 117 um. Its width is the reference row's 377 um with the comparator and
+       mirror at the west end and the mux's control lines at the east end, and the north-east
+       part above the reference row, east of the mux, holds no devices.
+     - minor
+     - Not changed. The area is given in the README and the datasheet.
+     - ``noofuse_core.area_um2`` in the core's configuration

@@ -175,7 +175,7 @@ The project needs these on the machine:
 | ngspice 45 with d_cosim | transistor benches, with the sequencer in Icarus inside the read benches |
 | Icarus Verilog | the sequencer, compiled for d_cosim, the real-number model and the sequencer benches |
 | Tcl 8.6, make, patch | the trim bench, the fixture generator, the tests, the build and the planted faults |
-| Magic, Netgen, KLayout | the layout scripts, extraction, LVS and DRC (through `signoff`), and the layout pictures |
+| Magic, Netgen, KLayout | the layout scripts, the core's LEF abstract, extraction, LVS and DRC (through `signoff`), and the layout pictures |
 | OpenROAD-flow-scripts (`$FLOW_HOME`), with OpenROAD and Yosys | the sequencer's flow on sky130_fd_sc_hd |
 | gnuplot (Debian package gnuplot-nox), outside CI | the datasheet plots |
 | SKY130 (`$PDK_ROOT/sky130A`) | devices, models and the sky130_fd_sc_hd cells used as logic drivers |
@@ -185,8 +185,9 @@ The project needs these on the machine:
 `make read` runs the whole-circuit read at the typical corner and prints the word it read
 (`word_read`, 45674 for the bench pattern 0xB26A) with its figures.
 
-`make layout` draws the three blocks from their scripts into `build/gds/`, and `make layout-png`
-redraws the pictures in `doc/`. `make crossings`, outside CI, runs the shortest bench of each
+`make layout` draws the four blocks and the core from their scripts into `build/gds/` and writes
+the core's LEF abstract to `build/lef/noofuse_core.lef`, and `make layout-png` redraws the pictures
+in `doc/`. `make crossings`, outside CI, runs the shortest bench of each
 block at the crossings of the corners, recorded in Crossings of the corners in `doc/`.
 
 `make flow` takes the sequencer through the OpenROAD flow in `build/flow`. `make model-record`
@@ -197,7 +198,7 @@ other datasheet plots, and `make noise` the comparator's noise estimate.
 trim point, and `make ref-leg-wiring` runs the reference leg with resistance extracted (record
 Reference leg wiring in `doc/`).
 
-`make check` is the test command. It draws the three blocks, builds the sequencer for d_cosim,
+`make check` is the test command. It draws the four blocks and the core, builds the sequencer for d_cosim,
 checks that the committed fixtures and the trim map match their generators, runs the tests of the
 project's own measurement code and the directed sequencer bench, runs `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. CI runs it through `.ci/run`.
@@ -206,8 +207,8 @@ project's own measurement code and the directed sequencer bench, runs `signoff r
 
 | folder | content |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and `noofuse_core`, which joins them with estimated wire loads |
-| `layout/` | one Magic Tcl script a drawn block, and the picture script |
+| `cells/` | one SPICE subcircuit a block, and `noofuse_core`, which joins them |
+| `layout/` | one Magic Tcl script a drawn block and one for the core, the transmission gate that the mux and the reference leg share, the abstract script and the picture script |
 | `rtl/` | the sequencer, and the margin trim map with its generator |
 | `model/` | the real-number model of the core, its console for the trim search, and the long record |
 | `flow/` | the OpenROAD flow script, its configuration, SDC and timing hooks |
