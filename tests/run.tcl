@@ -55,6 +55,23 @@ proc case_lines {name} {
   return $lines
 }
 
+# ngspice output of a stand-in deck that ends with one of the benches' measurement files
+proc measure_case {name measure lines} {
+  global root
+  set folder [file join $root build tests]
+  file mkdir $folder
+  set deck [file join $folder $name.sp]
+  set channel [open $deck w]
+  puts $channel $name
+  puts $channel ".control\nset num_threads=1\n.endc"
+  puts $channel [join $lines \n]
+  puts $channel ".include [file join $root benches lib $measure]"
+  puts $channel ".end"
+  close $channel
+  catch {exec ngspice -b $deck 2>@1} output
+  return [split $output \n]
+}
+
 foreach file [lsort [glob -directory [file join $root tests] test_*.tcl]] {
   source $file
 }

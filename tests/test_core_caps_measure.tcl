@@ -3,19 +3,7 @@
 source [file join $root benches lib spice_session.tcl]
 
 proc core_caps_case {name lines} {
-  global root
-  set folder [file join $root build tests]
-  file mkdir $folder
-  set deck [file join $folder $name.sp]
-  set channel [open $deck w]
-  puts $channel $name
-  puts $channel ".control\nset num_threads=1\n.endc"
-  puts $channel [join $lines \n]
-  puts $channel ".include [file join $root benches lib core_caps_measure.spi]"
-  puts $channel ".end"
-  close $channel
-  catch {exec ngspice -b $deck 2>@1} output
-  return [split $output \n]
+  return [measure_case $name core_caps_measure.spi $lines]
 }
 
 proc core_caps_stand_in {com com_pin sense sense_pin {switch_ohm 150} {extra {}}} {

@@ -3,19 +3,7 @@
 source [file join $root benches lib spice_session.tcl]
 
 proc mux_block_case {name lines} {
-  global root
-  set folder [file join $root build tests]
-  file mkdir $folder
-  set deck [file join $folder $name.sp]
-  set channel [open $deck w]
-  puts $channel $name
-  puts $channel ".control\nset num_threads=1\n.endc"
-  puts $channel [join $lines \n]
-  puts $channel ".include [file join $root benches lib mux_block_measure.spi]"
-  puts $channel ".end"
-  close $channel
-  catch {exec ngspice -b $deck 2>@1} output
-  return [split $output \n]
+  return [measure_case $name mux_block_measure.spi $lines]
 }
 
 proc mux_block_channel {base slope {extra {}}} {

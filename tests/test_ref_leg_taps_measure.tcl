@@ -3,19 +3,7 @@
 source [file join $root benches lib spice_session.tcl]
 
 proc ref_leg_taps_case {name lines} {
-  global root
-  set folder [file join $root build tests]
-  file mkdir $folder
-  set deck [file join $folder $name.sp]
-  set channel [open $deck w]
-  puts $channel $name
-  puts $channel ".control\nset num_threads=1\n.endc"
-  puts $channel [join $lines \n]
-  puts $channel ".include [file join $root benches lib ref_leg_taps_measure.spi]"
-  puts $channel ".end"
-  close $channel
-  catch {exec ngspice -b $deck 2>@1} output
-  return [split $output \n]
+  return [measure_case $name ref_leg_taps_measure.spi $lines]
 }
 
 # sense follows the tap whose select is high
