@@ -116,3 +116,19 @@ check "comparator nets are refused from a core without a comparator or without a
   expect_error {trim_core::comparator_net [file join $root tests cases no_such_netlist.spice] setp_b} \
     "*no such file*"
 }
+
+check "each deck of the pair holds its low latch side through the operating point" {
+  set folder [file join $root build tests]
+  file mkdir $folder
+  set deck [file join $folder trim_core_written.sp]
+  trim_core::write_deck $deck "trim core written" $root header.spice \
+    [file join $root tests cases core_netlist_flat.spice]
+  set lines {}
+  foreach path [list $deck $trim_core::held_one_deck] {
+    set channel [open $path]
+    lappend lines [lsearch -all -inline [split [read $channel] \n] .ic*]
+    close $channel
+  }
+  expect_equal [lindex $lines 0] [list ".ic v(xcore.xcomparator_q)=0"]
+  expect_equal [lindex $lines 1] [list ".ic v(xcore.xcomparator_qb)=0"]
+}

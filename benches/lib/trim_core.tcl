@@ -59,6 +59,12 @@ proc trim_core::write_deck {path title root header netlist} {
     set high [expr {$held ? 1.8 : 0}]
     set low [expr {$held ? 0 : 1.8}]
     puts $out ".nodeset v([lindex $latch 0])=$high v([lindex $latch 1])=$low v(cmp)=$high"
+
+    # latch side held low through the whole operating point
+    # A nodeset is released after the first iterations, and where the operating point then needs
+    # gmin stepping the latch can settle half way. The low side's .ic holds it at 0 V until the
+    # transient starts, and needs no supply value.
+    puts $out ".ic v([lindex $latch [expr {$held ? 1 : 0}]])=0"
     puts $out ".end"
     close $out
   }
