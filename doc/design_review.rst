@@ -5,7 +5,7 @@ The plan was broken against concrete cases before any circuit was drawn, and a s
 read sequence and the trim followed. The built read path was then reviewed against runs at the
 corners and at the crossings of the ranges (cases X1 to X4). A review of the signed-off core
 against its CI run found cases Z1 to Z13, and the repairs brought up Z14. Drawing the mux and the
-whole core brought up C1 to C7. Each case that held is
+whole core brought up C1 to C8. Each case that held is
 below with its fix and what covers it. A case marked pending is covered by a part that is not
 built yet and stands in ``signoff/pending``.
 
@@ -382,3 +382,11 @@ built yet and stands in ``signoff/pending``.
      - minor
      - Not changed. The area is given in the README and the datasheet.
      - ``noofuse_core.area_um2`` in the core's configuration
+   * - C8
+     - On the flat extraction two trim runs of 120 at tt needed gmin stepping for an operating
+       point near 6 kOhm, and there the comparator's latch, set only by a nodeset, settled half
+       way (``cmp`` at 0.32 and 0.77 V), so the runs failed.
+     - moderate
+     - Each trim deck also holds the latch's low side at 0 V with ``.ic``, which ngspice keeps
+       through the whole operating point. The other 36 samples at tt gave the same figures.
+     - the trim rows at every corner and sample; test of the deck pair's ``.ic`` lines

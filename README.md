@@ -32,14 +32,25 @@ so every bit starts from the same state whatever fuse was read before it. In pow
 
 ## Results
 
-The mirror, the reference leg and the comparator are drawn in Magic (`layout/`), and every row of
-the main configuration runs on their extracted netlists (capacitance only). The mux and the wires
-between the blocks in `noofuse_core` are still schematic with estimated wire loads, because the
-core is not drawn yet. signoff therefore labels these rows "on the schematic", and that label is
-used below: it means the three drawn blocks extracted and the mux and wires schematic. The rows of
-each drawn block's own configuration are on that block's extracted layout alone.
+Every block of the core is drawn in Magic (`layout/`): the mirror, the mux, the reference leg and
+the comparator, and the core itself, which places the four and draws every wire between them.
+Every bench of the main configuration that instantiates the core (read, power-down, trim, model
+and read after an open fuse) runs on signoff's flat extraction of the whole core, capacitance
+only, with the wires between the blocks. The mirror bench and the model's block runs use the
+blocks' own extractions, and the kit buffer that drives the core's inputs in the benches is
+simulated from its extracted kit layout. signoff therefore labels every row of the main
+configuration "met" on extracted netlists, with no schematic left in any bench. The rows of each
+drawn block's own configuration are on that block's extracted layout alone.
 
-Every figure is from run ci-c171a69, which is `.ci/run` on a clean clone of commit c171a69 with
+![Layout of the analog core, 522 by 117 um](doc/layout-noofuse_core.png)
+
+The core is 522 by 117 um (61,074 um2). The reference leg and the mux lie in two rows, with the
+comparator and the mirror at their west end, where `com` and `sense` run to the comparator as
+mirror images between vss lines. The sequencer-side pins are on the south edge, the fuse and `cal`
+pins on the north edge, and `vdda`, `vss` and `iref` on the west edge, with one vdda and one vss
+ring on metal4. `make layout` writes the core's LEF abstract.
+
+Every figure is from run ci-adbe438, which is `.ci/run` on a clean clone of commit adbe438 with
 `CI=true` and an empty HOME, on two cores of this machine (`taskset -c 0,1`). It was green, and
 every configuration ended in SIGNOFF PASS. `signoff/pending` holds only the two parts of the
 specification that are not built yet, the self-test at both margins and the fuse programming
@@ -49,26 +60,26 @@ path.
 |---|---|---|---|
 | read_word_typical | 0 bit errors | 0 | tt |
 | read_word | 0 bit errors | 0 at every corner | tt, slow, fast, fs_hot |
-| threshold_trimmed | within 20% | -3.954% to +3.708% | slow sample 20, fast sample 37 |
-| threshold_trimmed_10pct (stretch) | within 10% | -3.954% to +3.708% | slow sample 20, fast sample 37 |
-| threshold_untrimmed (stretch, reported) | none | -17.23% to +18.19% | fast sample 24, slow sample 36 |
-| margin_low_trimmed (stretch) | within 20% | -9.187% to +13.72% | slow sample 19, fast sample 37 |
-| margin_high_trimmed (stretch) | within 20% | -5.866% to +4.247% | tt sample 1, fast sample 32 |
+| threshold_trimmed | within 20% | -4.331% to +3.912% | slow sample 35, fast sample 39 |
+| threshold_trimmed_10pct (stretch) | within 10% | -4.331% to +3.912% | slow sample 35, fast sample 39 |
+| threshold_untrimmed (stretch, reported) | none | -18.53% to +17.50% | fast sample 12, slow sample 20 |
+| margin_low_trimmed (stretch) | within 20% | -9.163% to +13.72% | slow sample 12, fast sample 39 |
+| margin_high_trimmed (stretch) | within 20% | -4.397% to +4.325% | slow sample 40, tt sample 11 |
 | mirror_compliance | at most 3% | 0.403% | slow |
 | wake_to_done | at most 6 us | 4.95 us | slow |
-| powerdown_current | at most 1 uA | 0.017 uA | fast |
-| read_current | at most 260 uA | 96.7 uA | tt |
+| powerdown_current | at most 1 uA | 0.018 uA | fast |
+| read_current | at most 260 uA | 96.8 uA | tt |
 | model_threshold | within 5% | -0.149% to -0.039% | fs_hot, slow |
 | sequencer_bench | 0 failures | 0 | RTL around the model |
 | sequencer_reset | 0 unknown outputs | 0 | RTL |
 | flow_route_violations | 0 | 0 | OpenROAD flow |
 | flow_setup_slack_slow, flow_hold_slack_slow | at least 0 | 17.16 ns, 0.322 ns | OpenROAD flow |
 | flow_setup_slack_fast, flow_hold_slack_fast | at least 0 | 18.79 ns, 0.107 ns | OpenROAD flow |
-| wake_current (project) | within 1% | -0.177% to -0.034% | tt, fast |
-| current_after_done (project) | at most 1 uA | 0.052 uA | fs_hot |
+| wake_current (project) | within 1% | -0.189% to -0.030% | tt, fast |
+| current_after_done (project) | at most 1 uA | 0.053 uA | fs_hot |
 | iref_headroom (project) | at least 0.4 V | 0.523 V | slow |
 | read_after_open (project) | 0 bit errors | 0 at every corner | tt, slow, fast, fs_hot |
-| read_history_shift (project) | within 0.3% | +0.111% to +0.178% | slow, fs_hot |
+| read_history_shift (project) | within 0.3% | +0.09% to +0.12% | slow, fs_hot |
 | model_mirror_ratio (project) | 0.98 to 1.02 | 1.000 | every corner |
 | model_trim_code (project) | within 1 code | 0 | every corner |
 | model_threshold_untrimmed (project) | within 5% | -0.149% to -0.035% | fs_hot, fast |
@@ -76,14 +87,15 @@ path.
 | model_margin_high (project) | within 5% | -0.278% to +0.034% | slow, fast |
 | flow_unconstrained_endpoints (project) | 0 | 0 | OpenROAD flow |
 | flow_timing_check_warnings (project) | 0 | 0 | OpenROAD flow |
-| threshold_trimmed_fs_hot (project, 6 samples) | within 20% | +0.49% to +4.12% | fs_hot samples 1 and 3 |
-| margin_low_fs_hot (project, stretch, 6 samples) | within 20% | -0.73% to +10.43% | fs_hot samples 6 and 1 |
+| threshold_trimmed_fs_hot (project, 6 samples) | within 20% | -0.49% to +2.90% | fs_hot samples 3 and 6 |
+| margin_low_fs_hot (project, stretch, 6 samples) | within 20% | -5.55% to +6.64% | fs_hot samples 3 and 6 |
 
 The trim figures are the least and greatest over 40 mismatch samples at each of tt, slow and fast.
 fs_hot is fs devices at 1.62 V and 85 C, a crossing of the ranges kept as a corner (see the record
-Crossings of the corners in `doc/`), and rows without corners of their own run there too. The
-power-down clamps and the discharge switch added devices to the core, and the kit draws mismatch
-in netlist order, so sample k is not the same part as in the runs before them.
+Crossings of the corners in `doc/`), and rows without corners of their own run there too. The flat
+extraction lists the core's devices in another order than the block netlists did, and the kit
+draws mismatch in netlist order, so sample k is not the same part as in the runs before the core
+was drawn.
 
 `model_threshold` compares the real-number model with the transistors at the transistors' own
 stored code, and the three model rows after it do the same at code 0111 and at the mapped margin
@@ -95,27 +107,40 @@ largest D hold time of sky130_fd_sc_hd__dfxtp_1 in the fast Liberty (0.0136 ns).
 `read_after_open` reads fuses at 0.9 and 1.1 times the nominal part's trimmed threshold at that
 corner, each right after a 1 MOhm fuse, and `read_history_shift` is how far an open fuse read
 just before moves the threshold against an intact one. The read bench's pattern holds a 1 MOhm
-fuse right before a 1.5 kOhm one. The peak current into any fuse is 68.6 to 84.5 uA over the four
-corners (fast highest), and the charge above the read current at the worst bit change is 0.27 to
+fuse right before a 1.5 kOhm one. The peak current into any fuse is 69.6 to 76.4 uA over the four
+corners (fs_hot highest), and the charge above the read current at the worst bit change is 0.29 to
 0.42 pC (fs_hot highest). Before the clamps and the discharge, a fuse took up to 800 uA at wake
 and 600 uA after an open fuse.
 
 The planted faults were all caught in that run: the mirror units as standard-threshold devices by
 `iref_headroom` (0.133 V at slow), one reference unit of the mirror wired to the fuse output
 (schematic and layout) by `model_mirror_ratio` (1.5), and the sequencer capturing `cmp` at the end
-of the settle cycle by `sequencer_bench` (402 failures). The sccm_mirror configuration's layout
-fault (an output unit wired to the wrong output) was caught by LVS.
+of the settle cycle by `sequencer_bench` (402 failures). Both mirror faults rebuild the core's
+layout as well as the mirror's. The sccm_mirror configuration's layout fault (an output unit wired
+to the wrong output) and the core's (`com` and `sense` crossed over to the other comparator input)
+were caught by LVS.
 
-Each drawn block also has its own configuration of kind analog, with zero DRC errors in the kit's
-KLayout deck and Magic's rules, an LVS match, and its rows on the block alone, on the extracted
-layout (run ci-c171a69):
+Each drawn block, and the core, also has its own configuration of kind analog, with zero DRC
+errors in the kit's KLayout deck and Magic's rules, an LVS match, and its rows on that cell alone,
+on its extracted layout (run ci-adbe438):
 
-| block | row | limit | figure | area |
+| cell | row | limit | figure | area |
 |---|---|---|---|---|
 | sccm_mirror | output_compliance: either output alone, 0 to 0.6 V | at most 3% | 0.395% at slow | 2901 um2 |
+| fuse_mux | on_resistance: channel 0 at 50 uA, pin 0 to 0.6 V | at most 250 Ohm | 170.9 Ohm at slow | 2401 um2 |
 | ref_leg | tap_ratio: high-to-normal over normal-to-low span at code 0111 | within 1% of 2 | 0.0011% at fast | 10016 um2 |
 | strongarm | decision_time: 2 mV input near 0.15 V, either sign | at most 30 ns | 28.0 ns at fs_hot, 24.2 ns at slow | 3696 um2 |
 | strongarm | decision_time_high_tap: 2 mV input near 0.3 V, either sign | at most 30 ns | 22.5 ns at slow, 22.3 ns at fs_hot | |
+| noofuse_core | input_load_match: com less sense over the smaller, read state at the normal tap | within 5% | +2.94% at fast, +1.75% at tt, +0.83% at slow | 61074 um2 |
+
+`input_load_match` takes each input's whole capacitance, devices included, from the admittance of
+a small current at 10 kHz (the same within 0.011% at 100 kHz): 1482.8 fF on `com` against
+1457.3 fF on `sense` at tt. It reads the core with the bench fuse on bit 0, 3 kOhm with the 0.2 pF
+pin that every bench gives a fuse, because that pin sits on `com` behind a switch of under
+200 Ohm in every read. Without the pin `sense` is 13% heavier, since it carries the string above
+the tap, the `top` net and the mirror's reference output. The reference leg's MIM on `sense`
+therefore went, and more capacitance on a fuse pin (the programming switches will add 0.15 to
+0.2 pF) needs the bench run again (design failure note on `sense` heavier than `com`).
 
 The datasheet (`doc/datasheet.md`) gives the pins, the wake-up timing, the trim procedure, the
 margin reads and the electrical characteristics with their runs. Longer records, outside CI, are
@@ -129,41 +154,47 @@ the trim bench's cost and its old-against-new comparison (record Trim bench cost
 CI must finish within 120 minutes on a machine that may have only two cores, so its CPU time is
 held to 5,400 s. The table gives, for each bench, the CPU time (user and system) of one run alone
 at its slowest corner, times its runs in CI. Each bench figure is one `signoff sim
-signoff/noofuse.toml BENCH --corner C -j 1` (the trim bench with `--samples 2`, halved), which
-includes signoff's own extraction of the three drawn blocks, measured one after another on an idle
-machine between 00:37 and 00:47 UTC on 26 December 2026 at commit 788757a, except the trim bench,
-measured at 7bb2b55 after its step limit went to 0.5 ns, and the flow, measured at 6bb0c8d. The
-same run took up to 30% more or less CPU at other hours on this shared host.
+signoff/noofuse.toml BENCH --corner C -j 1`, which includes signoff's own extraction of the drawn
+cells (the four blocks, the core and the kit buffer). The trim bench's figure is the difference
+between runs of 4 and 2 samples, halved, and its extraction is counted once in the row below it.
+Everything was measured at commit dc9bf9d between 03:20 and 03:29 UTC on 26 December 2026, in two
+chains of runs one after another, each chain pinned to its own core of an otherwise idle machine,
+except the flow, measured at 6bb0c8d and unchanged since. The same run took up to 30% more or less
+CPU at other hours on this shared host.
 
 | item | one run alone | slowest corner | runs in CI | CPU in CI |
 |---|---|---|---|---|
-| trim | 23.0 s | slow | 126 (40 samples at tt, slow, fast; 6 at fs_hot) | 2,898 s |
-| read | 85.6 s | tt | 4 | 342 s |
-| history (read after an open fuse) | 75.2 s | fs_hot | 4 | 301 s |
-| model | 65.3 s | fs_hot | 4 | 261 s |
-| model under the fault mirror_reference_unit_on_fuse | 71.1 s | slow | 4 | 284 s |
-| powerdown | 49.5 s | fast | 1 | 50 s |
-| mirror | 4.0 s | tt | 8 (4, and 4 under mirror_standard_vt) | 32 s |
-| sequencer | 24.5 s | tt | 2 (and once under sequencer_capture_in_settle) | 49 s |
+| trim | 21.9 s | slow | 126 (40 samples at tt, slow, fast; 6 at fs_hot) | 2,759 s |
+| trim, extraction of the drawn cells | 17.8 s | | 1 | 18 s |
+| read | 87.6 s | fs_hot | 4 | 350 s |
+| history (read after an open fuse) | 71.3 s | fs_hot | 4 | 285 s |
+| model | 57.3 s | slow | 4 | 229 s |
+| model under the fault mirror_reference_unit_on_fuse | 62.0 s | slow | 4 | 248 s |
+| mirror and core rebuilt under each mirror fault | 3.5 s | | 2 | 7 s |
+| powerdown | 37.4 s | fast | 1 | 37 s |
+| mirror | 4.9 s | tt | 8 (4, and 4 under mirror_standard_vt) | 39 s |
+| sequencer | 23.3 s | tt | 2 (and once under sequencer_capture_in_settle) | 47 s |
 | flow | 177.1 s | | 1 | 177 s |
-| strongarm configuration, whole `signoff run` | 31.2 s | | 1 | 31 s |
-| sccm_mirror configuration, with its layout fault | 19.8 s | | 1 | 20 s |
-| ref_leg configuration | 22.7 s | | 1 | 23 s |
-| tests (`tclsh tests/run.tcl`) | 22.2 s | | 1 | 22 s |
-| layout (`make layout`) | 3.8 s | | 1 | 4 s |
-| total | | | | 4,494 s |
+| strongarm configuration, whole `signoff run` | 26.1 s | | 1 | 26 s |
+| sccm_mirror configuration, with its layout fault | 18.3 s | | 1 | 18 s |
+| ref_leg configuration | 16.2 s | | 1 | 16 s |
+| fuse_mux configuration | 11.7 s | | 1 | 12 s |
+| noofuse_core configuration, with its layout fault | 34.8 s | | 1 | 35 s |
+| tests (`tclsh tests/run.tcl`) | 20.9 s | | 1 | 21 s |
+| layout (`make layout`) | 6.9 s | | 1 | 7 s |
+| total | | | | 4,331 s |
 
-Run ci-c171a69, the whole of `.ci/run` on a clean clone under `taskset -c 0,1`, took 30.1 minutes
-(1,805 s) and 3,447 s of CPU (3,300 s user, 147 s system), package installation included. Run
-ci-18e6437, `.ci/run` on a clean clone of commit 18e6437 beside the checkout on all eight cores,
-took 9.3 minutes and 3,244 s of CPU (3,082 s user, 162 s system), gave the same figure for every
-row above and caught the same planted faults. That
-is less than the table's total, because the table takes every run at its bench's slowest corner.
-Before these changes the same CI took 95 minutes on two cores (11,200 s of CPU), most of it the
-trim bench at about 70 s a run. What changed in the trim bench, with the profile behind it, is in
-the record Trim bench cost. The read, power-down and read-after-open decks now limit their step to
-2 or 10 ns instead of their print step, and the read fixture uses KLU; each halved its time for
-the same figures.
+Run ci-adbe438, the whole of `.ci/run` on a clean clone under `taskset -c 0,1`, took 45.0 minutes
+(2,702 s) and 5,174 s of CPU (5,003 s user, 171 s system), package installation included, within
+CI's 120 minutes. That is more than the table's total and close to the 5,400 s that the table is
+held to. The table's figures were each measured alone, and on this shared host the same run took
+up to 30% more or less CPU at other hours. An earlier run of the same CI at 1cf6f0c, which failed
+on two trim runs (design failure note on the trim latch and gmin stepping), took 4,385 s of CPU
+and 38.6 minutes. Before the trim bench's rework the same CI took 95 minutes on two cores
+(11,200 s of CPU), most of it the trim bench at about 70 s a run. What changed in the trim bench,
+with the profile behind it, is in the record Trim bench cost. The read, power-down and
+read-after-open decks limit their step to 2 or 10 ns instead of their print step, and the read
+fixture uses KLU.
 
 ## Tools
 

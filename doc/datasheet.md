@@ -147,14 +147,14 @@ of the high code) is worked out in the project's note Margin threshold budget.
 
 ## Electrical characteristics
 
-Every figure names its run. Run ci-c171a69 is `.ci/run` on a clean clone of commit c171a69, on two
+Every figure names its run. Run ci-adbe438 is `.ci/run` on a clean clone of commit adbe438, on two
 cores, whose `signoff run` of every configuration ended in SIGNOFF PASS. In the "from" column,
-"drawn blocks extracted" is what signoff labels "on the schematic": the mirror, the reference leg
-and the comparator extracted from their layouts (capacitance only), with the mux and the wires
-between blocks as schematic with estimated loads. "Extracted" alone means one drawn block's own
+"extracted core" means signoff's flat extraction of the whole drawn core (capacitance only), the
+four blocks and every wire between them, and "extracted" alone means one drawn block's own
 extracted layout. The model record is `make model-record`, the offset record `make offset` (tt,
 slow and fast) and the noise estimate `make noise`, each at commit 88b7714, before the power-down
-clamps and the discharge switch were added.
+clamps and the discharge switch were added and before the core was drawn, and none of them has
+been run again since.
 
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
 high), fast (ff, 1.98 V, 85 C, resistors and capacitors low) and fs_hot (fs, 1.62 V, 85 C). The
@@ -168,18 +168,18 @@ cost, Old and new thresholds).
 
 | parameter | condition | min | max | unit | from | run |
 |---|---|---|---|---|---|---|
-| normal threshold after trim, error from 3 kOhm | tt, slow, fast, 40 samples each | -3.95 | +3.71 | % | drawn blocks extracted | ci-c171a69 |
-| normal threshold after trim | fs_hot, 6 samples | +0.49 | +4.12 | % | drawn blocks extracted | ci-c171a69 |
-| normal threshold before trim (code 0111) | tt, slow, fast, 40 samples each | -17.23 | +18.19 | % | drawn blocks extracted | ci-c171a69 |
-| low margin threshold after trim, error from 1.5 kOhm | tt, slow, fast, 40 samples each | -9.19 | +13.72 | % | drawn blocks extracted | ci-c171a69 |
-| low margin threshold after trim | fs_hot, 6 samples | -0.73 | +10.43 | % | drawn blocks extracted | ci-c171a69 |
-| high margin threshold after trim, error from 6 kOhm | tt, slow, fast, 40 samples each | -5.87 | +4.25 | % | drawn blocks extracted | ci-c171a69 |
+| normal threshold after trim, error from 3 kOhm | tt, slow, fast, 40 samples each | -4.33 | +3.91 | % | extracted core | ci-adbe438 |
+| normal threshold after trim | fs_hot, 6 samples | -0.49 | +2.90 | % | extracted core | ci-adbe438 |
+| normal threshold before trim (code 0111) | tt, slow, fast, 40 samples each | -18.53 | +17.50 | % | extracted core | ci-adbe438 |
+| low margin threshold after trim, error from 1.5 kOhm | tt, slow, fast, 40 samples each | -9.16 | +13.72 | % | extracted core | ci-adbe438 |
+| low margin threshold after trim | fs_hot, 6 samples | -5.55 | +6.64 | % | extracted core | ci-adbe438 |
+| high margin threshold after trim, error from 6 kOhm | tt, slow, fast, 40 samples each | -4.40 | +4.33 | % | extracted core | ci-adbe438 |
 | normal threshold after trim | 1,000 parts at each of tt, slow, fast, fs_hot | -4.61 | +4.73 | % | model | model record |
 | low margin threshold after trim | 1,000 parts at each corner | -12.88 | +17.84 | % | model | model record |
 | high margin threshold after trim | 1,000 parts at each corner | -5.74 | +6.79 | % | model | model record |
-| model threshold against the transistors', at the transistors' code | tt, slow, fast, fs_hot, nominal part | -0.149 | -0.039 | % | model and drawn blocks extracted | ci-c171a69 |
-| the same at code 0111 | tt, slow, fast, fs_hot | -0.149 | -0.035 | % | model and drawn blocks extracted | ci-c171a69 |
-| the same at the mapped low and high margin codes | tt, slow, fast, fs_hot | -0.278 | +0.820 | % | model and drawn blocks extracted | ci-c171a69 |
+| model threshold against the transistors', at the transistors' code | tt, slow, fast, fs_hot, nominal part | -0.149 | -0.039 | % | model and extracted core | ci-adbe438 |
+| the same at code 0111 | tt, slow, fast, fs_hot | -0.149 | -0.035 | % | model and extracted core | ci-adbe438 |
+| the same at the mapped low and high margin codes | tt, slow, fast, fs_hot | -0.278 | +0.820 | % | model and extracted core | ci-adbe438 |
 
 The low margin keeps the widest spread, because it carries half of the comparator offset's
 correction and up to half a unit of rounding (see the project's note Margin threshold budget).
@@ -188,16 +188,16 @@ correction and up to half a unit of rounding (see the project's note Margin thre
 
 | parameter | condition | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|
-| bit errors, pattern 0xB26A with intact fuses of 1 and 1.5 kOhm and blown fuses of 6 kOhm, 10 kOhm and 1 MOhm | tt, slow, fast, fs_hot | 0 | 0 | bits | drawn blocks extracted | ci-c171a69 |
-| bit errors, fuses at 0.9 and 1.1 times the nominal part's threshold, each right after a 1 MOhm fuse | tt, slow, fast, fs_hot | 0 | 0 | bits | drawn blocks extracted | ci-c171a69 |
-| threshold shift after a 1 MOhm fuse, against after a 1 kOhm fuse | tt, slow, fast, fs_hot | +0.111 to +0.178 | +0.178 | % | drawn blocks extracted | ci-c171a69 |
-| `pd` falling to `done` | tt, slow, fast, fs_hot | 4.95 | 4.95 | us | drawn blocks extracted | ci-c171a69 |
-| `pd` falling to `done`, read after an abort | | 50 to 51 | 51 | clock edges | model | sequencer bench, ci-c171a69 |
-| bias wake, mirror within 1% of its settled current | tt, slow, fast, fs_hot | 366 to 392 | 392 | ns | drawn blocks extracted | ci-c171a69, model bench |
-| reference leg current at bit 0 against bit 15 | tt, slow, fast, fs_hot | -0.177 to -0.034 | | % | drawn blocks extracted | ci-c171a69 |
-| fuse node settling to 0.3%, 1 to 3 kOhm step | tt, slow, fast, fs_hot | 55 to 59 | 59 | ns | drawn blocks extracted | ci-c171a69, model bench |
-| comparator decision, 2 mV input near 0.15 V | tt, slow, fast, fs_hot | 16.0 (tt) | 28.0 (fs_hot) | ns | extracted | ci-c171a69, strongarm configuration |
-| comparator decision, 2 mV input near 0.3 V (high margin tap) | tt, slow, fast, fs_hot | 14.0 (tt) | 22.5 (slow) | ns | extracted | ci-c171a69, strongarm configuration |
+| bit errors, pattern 0xB26A with intact fuses of 1 and 1.5 kOhm and blown fuses of 6 kOhm, 10 kOhm and 1 MOhm | tt, slow, fast, fs_hot | 0 | 0 | bits | extracted core | ci-adbe438 |
+| bit errors, fuses at 0.9 and 1.1 times the nominal part's threshold, each right after a 1 MOhm fuse | tt, slow, fast, fs_hot | 0 | 0 | bits | extracted core | ci-adbe438 |
+| threshold shift after a 1 MOhm fuse, against after a 1 kOhm fuse | tt, slow, fast, fs_hot | +0.09 to +0.12 | +0.12 | % | extracted core | ci-adbe438 |
+| `pd` falling to `done` | tt, slow, fast, fs_hot | 4.95 | 4.95 | us | extracted core | ci-adbe438 |
+| `pd` falling to `done`, read after an abort | | 50 to 51 | 51 | clock edges | model | sequencer bench, ci-adbe438 |
+| bias wake, mirror within 1% of its settled current | tt, slow, fast, fs_hot | 361 to 396 | 396 | ns | extracted mirror | ci-adbe438, model bench |
+| reference leg current at bit 0 against bit 15 | tt, slow, fast, fs_hot | -0.189 to -0.030 | | % | extracted core | ci-adbe438 |
+| fuse node settling to 0.3%, 1 to 3 kOhm step | tt, slow, fast, fs_hot | 54 to 58 | 58 | ns | extracted blocks, the core's wiring added | ci-adbe438, model bench |
+| comparator decision, 2 mV input near 0.15 V | tt, slow, fast, fs_hot | 16.0 (tt) | 28.0 (fs_hot) | ns | extracted | ci-adbe438, strongarm configuration |
+| comparator decision, 2 mV input near 0.3 V (high margin tap) | tt, slow, fast, fs_hot | 14.0 (tt) | 22.5 (slow) | ns | extracted | ci-adbe438, strongarm configuration |
 
 The comparator decides within its strobe cycle (100 ns) with room at every corner, and the
 sequencer captures `cmp` only at the end of that cycle.
@@ -210,28 +210,28 @@ the mux node when its channel opens.
 
 | parameter | condition | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|
-| peak current into any fuse during a read, pattern with a 1 MOhm fuse | tt, slow, fast, fs_hot | 76.2 (tt) | 84.5 (fast) | uA | drawn blocks extracted | ci-c171a69 |
-| charge above the read current, worst bit change | tt, slow, fast, fs_hot | 0.31 (tt) | 0.42 (fs_hot) | pC | drawn blocks extracted | ci-c171a69 |
-| charge above the read current into bit 0 at wake | tt, slow, fast, fs_hot | | 0.00001 | pC | drawn blocks extracted | ci-c171a69 |
+| peak current into any fuse during a read, pattern with a 1 MOhm fuse | tt, slow, fast, fs_hot | 71.4 (tt) | 76.4 (fs_hot) | uA | extracted core | ci-adbe438 |
+| charge above the read current, worst bit change | tt, slow, fast, fs_hot | 0.31 (tt) | 0.42 (fs_hot) | pC | extracted core | ci-adbe438 |
+| charge above the read current into bit 0 at wake | tt, slow, fast, fs_hot | | 0.0000001 | pC | extracted core | ci-adbe438 |
 
 ### Supply and bias
 
 | parameter | condition | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| average vdda current during a read | tt | | 96.7 | | uA | drawn blocks extracted | ci-c171a69 |
-| average vdda current during a read | slow, fast, fs_hot | 92.9 | | 101.2 | uA | drawn blocks extracted | ci-c171a69 |
-| vdda current in power-down | fast (1.98 V, 85 C) | | | 0.017 | uA | drawn blocks extracted | ci-c171a69 |
-| vdda current in power-down | fs, 1.62 V, 85 C | | | 0.045 | uA | drawn blocks extracted | crossings record, before the clamps |
-| vdda current 0.5 to 1 us after `done` | tt, slow, fast, fs_hot | | | 0.052 | uA | drawn blocks extracted | ci-c171a69 |
-| mirror output current change, fuse node 0 to 0.6 V | tt, slow, fast, fs_hot | | | 0.40 | % | drawn blocks extracted | ci-c171a69 |
-| `iref` pin voltage at 10 uA | tt, slow, fast, fs_hot | 0.523 | | | V | drawn blocks extracted | ci-c171a69 |
-| mirror ratio, fuse over reference output, sigma | 40 samples at each corner | | 0.64 to 1.07 | | % | drawn blocks extracted | model record |
+| average vdda current during a read | tt | | 96.8 | | uA | extracted core | ci-adbe438 |
+| average vdda current during a read | slow, fast, fs_hot | 93.0 | | 101.3 | uA | extracted core | ci-adbe438 |
+| vdda current in power-down | fast (1.98 V, 85 C) | | | 0.018 | uA | extracted core | ci-adbe438 |
+| vdda current in power-down | fs, 1.62 V, 85 C | | | 0.045 | uA | drawn blocks extracted, mux schematic | crossings record, before the clamps |
+| vdda current 0.5 to 1 us after `done` | tt, slow, fast, fs_hot | | | 0.053 | uA | extracted core | ci-adbe438 |
+| mirror output current change, fuse node 0 to 0.6 V | tt, slow, fast, fs_hot | | | 0.40 | % | extracted core | ci-adbe438 |
+| `iref` pin voltage at 10 uA | tt, slow, fast, fs_hot | 0.523 | | | V | extracted core | ci-adbe438 |
+| mirror ratio, fuse over reference output, sigma | 40 samples at each corner | | 0.64 to 1.07 | | % | drawn blocks extracted, mux schematic | model record |
 
 ### Comparator
 
 | parameter | condition | typ | unit | from | run |
 |---|---|---|---|---|---|
-| input offset, nominal part | tt, slow, fast, fs_hot | 0.24 to 0.51 | mV | drawn blocks extracted | ci-c171a69, model bench |
+| input offset, nominal part | tt, slow, fast, fs_hot | 0.24 to 0.51 | mV | extracted comparator | ci-adbe438, model bench |
 | input offset, sigma over 40 samples | tt, slow, fast | 3.6 to 4.1 | mV | extracted | offset record |
 | offset drift from 1.8 V and 27 C, sigma over 40 samples | slow, fast | 0.60 to 0.68 | mV | extracted | offset record |
 | input-referred noise, 100 kHz to 62.5 MHz (estimate from .noise) | tt, slow, fast | 0.33 to 0.37 | mV rms | schematic input stage | noise estimate |
@@ -246,14 +246,33 @@ the normal tap.
 
 | parameter | condition | figure | unit | from | run |
 |---|---|---|---|---|---|
-| worst setup slack, 10 MHz, 5% derate | slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) | 17.2 and 18.8 | ns | OpenROAD flow | ci-c171a69 |
-| worst hold slack, outputs against a dfxtp_1 D hold of 0.0136 ns | slow and fast | 0.322 and 0.107 | ns | OpenROAD flow | ci-c171a69 |
-| unconstrained endpoints and other check_setup warnings | | 0 and 0 | | OpenROAD flow | ci-c171a69 |
-| router violations | | 0 | | OpenROAD flow | ci-c171a69 |
-| sequencer die | sky130_fd_sc_hd | 111.6 x 111.6 | um | OpenROAD flow | ci-c171a69 |
-| drawn blocks | mirror, reference leg, comparator | 2901, 10016, 3696 | um2 | layout | ci-c171a69 |
+| worst setup slack, 10 MHz, 5% derate | slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) | 17.2 and 18.8 | ns | OpenROAD flow | ci-adbe438 |
+| worst hold slack, outputs against a dfxtp_1 D hold of 0.0136 ns | slow and fast | 0.322 and 0.107 | ns | OpenROAD flow | ci-adbe438 |
+| unconstrained endpoints and other check_setup warnings | | 0 and 0 | | OpenROAD flow | ci-adbe438 |
+| router violations | | 0 | | OpenROAD flow | ci-adbe438 |
+| sequencer die | sky130_fd_sc_hd | 111.6 x 111.6 | um | OpenROAD flow | ci-adbe438 |
+| analog core | noofuse_core, drawn | 522 x 117 (61,074 um2) | um | layout | ci-adbe438 |
+| drawn blocks inside the core | mirror, mux, reference leg, comparator | 2901, 2401, 10016, 3696 | um2 | layout | ci-adbe438 |
 
-The mux is not drawn yet, so the macro's total area is not given.
+## Layout and abstract
+
+The analog core is one drawn cell, `noofuse_core`, and `make layout` writes its GDS and its LEF
+abstract (`build/lef/noofuse_core.lef`, class BLOCK). The sequencer is placed and routed apart by
+its own flow. The reference leg and the mux lie in two rows, with the comparator and the mirror at
+their west end. `com` and `sense` run from the rows to the comparator as mirror images on metal3,
+between vss lines, and one vdda ring and one vss ring on metal4 run round the core.
+
+| edge | pins | metal |
+|---|---|---|
+| south | `strobe`, `cmp` and `apd` at the west end, `margin_sel[2:0]` and `trim_sel[15:0]` under the reference leg, `discharge` and `sel[16:0]` at the east end | metal2 |
+| north | `fuse[15:0]` and `cal` (`sel16`'s channel) at a 6.9 um pitch from x = 131 um | metal2 |
+| west | `vdda` and `vss` (the rings), `iref` | metal4, metal3 |
+
+The abstract gives `vdda` and `vss` as power and ground, `iref`, `cal` and the fuse pins as
+analog, `cmp` as an output and every other pin as an input. The fuse pins are 0.3 um wide, sized
+for the 50 uA read current only.
+
+![Layout of the analog core](layout-noofuse_core.png)
 
 ## Curves
 
@@ -264,7 +283,7 @@ run and its netlists in its footnote.
 
 ![A read of the pattern 0xB26A at the slow corner](read-slow.png)
 
-![Normal threshold after trim over the mismatch samples, run ci-c171a69](trimmed-threshold.png)
+![Normal threshold after trim over the mismatch samples, run ci-adbe438](trimmed-threshold.png)
 
 ![Model thresholds against the trim code at each corner, margins mapped](model-threshold-vs-code.png)
 
