@@ -38,8 +38,8 @@ Every bench of the main configuration that instantiates the core (read, power-do
 and read after an open fuse) runs on signoff's flat extraction of the whole core, capacitance
 only, with the wires between the blocks. The mirror bench and the model's block runs use the
 blocks' own extractions, and the kit buffer that drives the core's inputs in the benches is
-simulated from its extracted kit layout. signoff therefore labels every row of the main
-configuration "met" on extracted netlists, with no schematic left in any bench. The rows of each
+simulated from its extracted kit layout. No bench simulates a schematic, and signoff labels every
+row of the main configuration "met" rather than "met on the schematic". The rows of each
 drawn block's own configuration are on that block's extracted layout alone.
 
 ![Layout of the analog core, 522 by 117 um](doc/layout-noofuse_core.png)
