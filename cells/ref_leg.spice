@@ -130,8 +130,9 @@ Xdummy10 vdda vss vss sense vss ref_leg_gate
 Xdummy11 vdda vss vss sense vss ref_leg_gate
 Xdummy12 vdda vss vss sense vss ref_leg_gate
 Xdummy13 vdda vss vss sense vss ref_leg_gate
-* No load capacitor. Extracted, the string, the top net and the sense bus already leave
-* sense about 13% heavier than com in the core, and a capacitor here only adds to that.
+* No load capacitor. Extracted, the string, the top net and the sense bus already give sense
+* as much as com carries with the fuse pin's 0.2 pF behind the selected channel (within 3%),
+* and a capacitor here would only add to sense.
 
 * power-down clamp, the same device as the one on com in fuse_mux
 XCLAMP sense apd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -40,18 +40,16 @@ rect metal1 0.0 13.6 $row_right 14.3
 rect metal3 0.0 [lindex $vss_bus 0] $row_right [lindex $vss_bus 1]
 rect metal3 0.0 [lindex $com_bus 0] [expr {[slot_x 19] + 1.0}] [lindex $com_bus 1]
 
-set com_x 0.35
-set pin_x 2.2
 foreach {slot name} $gates {
   set x [slot_x $slot]
   switch -glob $name {
     channel* {
-      bus_via [expr {$x + $com_x}] $com_bus
-      rect metal2 [expr {$x + $pin_x}] 14.4 [expr {$x + $pin_x + 0.3}] $top_edge
+      bus_via [expr {$x + $gate_com_x}] $com_bus
+      rect metal2 [expr {$x + $gate_pin_x}] 14.4 [expr {$x + $gate_pin_x + 0.3}] $top_edge
     }
     dummy* {
-      bus_via [expr {$x + $com_x}] $vss_bus
-      bus_via [expr {$x + $pin_x}] $vss_bus
+      bus_via [expr {$x + $gate_com_x}] $vss_bus
+      bus_via [expr {$x + $gate_pin_x}] $vss_bus
       rect via1 [expr {$x + 0.93}] 0.87 [expr {$x + 1.19}] 1.13
     }
   }
@@ -100,7 +98,7 @@ for {set channel 0} {$channel <= 16} {incr channel} {
 }
 for {set channel 0} {$channel <= 16} {incr channel} {
   set name [expr {$channel < 16 ? "fuse$channel" : "cal"}]
-  set x [expr {[slot_x [expr {2 + $channel}]] + $pin_x}]
+  set x [expr {[slot_x [expr {2 + $channel}]] + $gate_pin_x}]
   port_label $name metal2 $x [expr {$top_edge - 0.5}] [expr {$x + 0.3}] $top_edge $index
   incr index
 }

@@ -118,6 +118,10 @@ proc bus_via {x bus} {
   rect via2 $x $y1 [expr {$x + 0.3}] [expr {$y1 + 0.3}]
 }
 
+# left edges of the gate's com and pin wires where they leave its top edge
+set gate_com_x 0.35
+set gate_pin_x 2.2
+
 # power-down clamp in a slot of its own, drawn as a gate's inverter NMOS with its own tap
 # The gate leaves on metal2 at the bottom edge and the drain on metal2 at the top of the row.
 proc clamp {x name} {

@@ -97,27 +97,25 @@ proc tap_wire {x y_top} {
 
 set tap_low [expr {$head_low + 0.4}]
 set tap_high [expr {$head_high - 0.1}]
-set com_x 0.35
-set pin_x 2.2
 
 foreach {slot name} $gates {
   set x [slot_x $slot]
   switch -glob $name {
     trim* {
-      tap_wire [expr {$x + $com_x}] $tap_low
-      bus_via [expr {$x + $pin_x}] $vss_bus
+      tap_wire [expr {$x + $gate_com_x}] $tap_low
+      bus_via [expr {$x + $gate_pin_x}] $vss_bus
     }
     margin2 {
-      bus_via [expr {$x + $com_x}] $sense_bus
-      tap_wire [expr {$x + $pin_x}] $tap_high
+      bus_via [expr {$x + $gate_com_x}] $sense_bus
+      tap_wire [expr {$x + $gate_pin_x}] $tap_high
     }
     margin* {
-      bus_via [expr {$x + $com_x}] $sense_bus
-      tap_wire [expr {$x + $pin_x}] $tap_low
+      bus_via [expr {$x + $gate_com_x}] $sense_bus
+      tap_wire [expr {$x + $gate_pin_x}] $tap_low
     }
     dummy* {
-      bus_via [expr {$x + $com_x}] $sense_bus
-      bus_via [expr {$x + $pin_x}] $vss_bus
+      bus_via [expr {$x + $gate_com_x}] $sense_bus
+      bus_via [expr {$x + $gate_pin_x}] $vss_bus
       rect via1 [expr {$x + 0.93}] 0.87 [expr {$x + 1.19}] 1.13
     }
   }
@@ -137,7 +135,7 @@ clamp $clamp_x xclamp
 bus_via [expr {$clamp_x + 5.9}] $sense_bus
 
 # ports, in the schematic's order
-set top_x [expr {[slot_x 1] + $pin_x}]
+set top_x [expr {[slot_x 1] + $gate_pin_x}]
 rect metal2 $top_x $tap_high [expr {$top_x + 0.3}] [expr {$ring_top + 1.0}]
 port_label vdda metal1 $row_left 13.6 [expr {$row_left + 1.0}] 14.3 1
 port_label vss metal1 $row_left 0.6 [expr {$row_left + 1.0}] 1.4 2
