@@ -5,7 +5,7 @@ The plan was broken against concrete cases before any circuit was drawn, and a s
 read sequence and the trim followed. The built read path was then reviewed against runs at the
 corners and at the crossings of the ranges (cases X1 to X4). A review of the signed-off core
 against its CI run found cases Z1 to Z13, and the repairs brought up Z14. Drawing the mux and the
-whole core brought up C1 to C8. Each case that held is
+whole core brought up C1 to C8, and a review of the drawn core D1. Each case that held is
 below with its fix and what covers it. A case marked pending is covered by a part that is not
 built yet and stands in ``signoff/pending``.
 
@@ -99,12 +99,13 @@ built yet and stands in ``signoff/pending``.
        synchronised state only, and only if no request came.
      - directed sequencer bench (mid-read pulse between edges, pulse in the commit wait)
    * - S3
-     - The ``cal`` pin carries pad and tester capacitance (about 20 pF), so the kick drains there
-       in a fraction of a nanosecond while a fuse channel holds it, and the trim takes out a kick
-       difference that fuse reads do not have.
+     - Tester capacitance on ``cal`` (about 20 pF) would take the strobe kick in a fraction of a
+       nanosecond where a fuse channel holds it, so the trim would take out a kick difference
+       that fuse reads do not have.
      - serious
-     - Equal series resistors and local capacitors at both comparator inputs (R3). The trim bench
-       loads ``cal`` with 20 pF during calibration.
+     - Equal series resistors and local capacitors at both comparator inputs (R3). The datasheet
+       keeps added capacitance off ``cal`` (D1). The trim bench still loads ``cal`` with 20 pF,
+       but decides from a settled state with ``discharge`` held low, so it cannot show D1.
      - ``trim`` bench at all three corners
    * - S4
      - It was undefined whether releasing reset with ``pd`` low starts a read. A chip waiting for
@@ -390,3 +391,9 @@ built yet and stands in ``signoff/pending``.
      - Each trim deck also holds the latch's low side at 0 V with ``.ic``, which ngspice keeps
        through the whole operating point. The other 36 samples at tt gave the same figures.
      - the trim rows at every corner and sample; test of the deck pair's ``.ic`` lines
+   * - D1
+     - Calibration slots also discharge ``com``, so capacitance on ``cal`` drains through the
+       resistor between slots and the search stores a low code.
+     - serious
+     - The datasheet puts the resistor at the pad with nothing added on ``cal``.
+     - pending (``calibration_read``)

@@ -52,9 +52,10 @@ ring on metal4. `make layout` writes the core's LEF abstract.
 
 Every figure is from run ci-adbe438, which is `.ci/run` on a clean clone of commit adbe438 with
 `CI=true` and an empty HOME, on two cores of this machine (`taskset -c 0,1`). It was green, and
-every configuration ended in SIGNOFF PASS. `signoff/pending` holds only the two parts of the
+every configuration ended in SIGNOFF PASS. `signoff/pending` holds the two parts of the
 specification that are not built yet, the self-test at both margins and the fuse programming
-path.
+path, and two runs that the datasheet's read timing still lacks on transistors: a calibration read
+through the sequencer, and a decision near the threshold held to the clock's high phase.
 
 | row | limit | figure | where |
 |---|---|---|---|

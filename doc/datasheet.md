@@ -25,7 +25,7 @@ power-down is given below.
 | vss | ground | the one ground, which also taps the substrate |
 | iref | input | 10 uA drawn out of the pin by the chip's bias generator, which must stay in saturation down to 0.4 V on the pin |
 | fuse[15:0] | analog | one fuse from each pin to vss |
-| cal | analog | calibration channel: a precision resistor to vss on the tester, used only to trim |
+| cal | analog | calibration channel: a precision resistor to vss at the pad, with no added capacitance, used only to trim |
 | clk | input | read clock, 10 MHz |
 | rst_n | input | asynchronous reset, active low |
 | pd | input | power-down, active high. It powers the core down at once, with or without the clock, and its falling edge starts a read |
@@ -43,11 +43,18 @@ power-down is given below.
 | vdda, vccd | 1.62 | 1.8 | 1.98 | V |
 | junction temperature | -40 | 27 | 85 | C |
 | clk frequency | | 10 | 10 | MHz |
+| clk high time | 50 | | | ns |
+| clk low time | 50 | | | ns |
 | iref current | | 10 | | uA |
 | intact fuse | | 1 | 1.5 | kOhm |
 | blown fuse | 6 | 10 | | kOhm |
 | capacitance on a fuse pin | | 0.2 | | pF |
 | calibration resistor on `cal` (trim only) | | 2932 | | Ohm |
+
+The comparator decides in the clock's high phase and `com` is discharged in its low phase, so
+each phase has a least time. The figures are those of every transistor run of the read, 10 MHz
+at 50% duty with 1 ns edges at the clock's source. A 10 MHz clock must therefore keep 50% duty,
+and a shorter phase has not been run.
 
 ## Read sequence
 
@@ -110,7 +117,11 @@ settled well before the first strobe.
 The threshold is set once per part at 1.8 V and 27 C, on the tester, and the code is stored in
 the chip's own trim storage and applied on `trim` at every read.
 
-1. Connect 2932 Ohm (3 kOhm less half a trim step, 0.1% or better) from `cal` to vss.
+1. Connect 2932 Ohm (3 kOhm less half a trim step, 0.1% or better) from `cal` to vss at the pad,
+   with no capacitance added to the pin (a resistor on the probe, not behind the tester's wiring).
+   The sequencer discharges `com` after every slot, in a calibration read too, so capacitance on
+   `cal` drains through the resistor between slots. The resistor then reads low and the search
+   stores a code that is too low.
 2. Set `margin` to 11 (calibration read).
 3. Search the code by bisection over `trim`. For each code, pulse `pd` and wait for `done`. The
    word is all ones when the threshold is below the resistor (the calibration resistor reads
@@ -119,8 +130,8 @@ the chip's own trim storage and applied on `trim` at every read.
    reads all ones and a high code that reads all zeros, starting from 0 and 15. Read the code
    midway between them. If it reads all ones it becomes the low code, otherwise the high code.
    Stop when the two are adjacent.
-5. Store the high code K, the lowest code that reads all zeros. The normal threshold of that part then lies
-   between the resistor and one step above it.
+5. Store the high code K, the lowest code that reads all zeros. With `cal` connected as in step 1,
+   the normal threshold of that part then lies between the resistor and one step above it.
 6. If code 15 reads all ones or code 0 reads all zeros, the search is saturated. The part's
    threshold cannot be brought to 3 kOhm, which means a fault in the reference leg or the
    comparator, or a wrong resistor on `cal`. Reject the part, never store an end code.
@@ -163,6 +174,10 @@ comparator at each of the first three corners and six at fs_hot, each trimmed at
 with its code held. Wider crossings of the ranges are recorded in the project's note Crossings of
 the corners. The trim bench's own figures are good to about half a percent (record Trim bench
 cost, Old and new thresholds).
+The trim bench decides each read from a settled state, with `discharge` held low and the whole
+strobe cycle for the decision. No run yet takes a calibration read through the sequencer on
+transistors, and none holds a decision near the threshold to the clock's high phase. Both stand
+open in `signoff/pending`.
 
 ### Threshold
 
@@ -199,8 +214,8 @@ correction and up to half a unit of rounding (see the project's note Margin thre
 | comparator decision, 2 mV input near 0.15 V | tt, slow, fast, fs_hot | 16.0 (tt) | 28.0 (fs_hot) | ns | extracted | ci-adbe438, strongarm configuration |
 | comparator decision, 2 mV input near 0.3 V (high margin tap) | tt, slow, fast, fs_hot | 14.0 (tt) | 22.5 (slow) | ns | extracted | ci-adbe438, strongarm configuration |
 
-The comparator decides within its strobe cycle (100 ns) with room at every corner, and the
-sequencer captures `cmp` only at the end of that cycle.
+The comparator must decide within the clock's high phase, because the select drops and `com` is
+discharged at the falling edge. `cmp` is captured at the edge that ends the strobe cycle.
 
 ### Fuse stress
 
