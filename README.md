@@ -54,8 +54,9 @@ Every figure is from run ci-adbe438, which is `.ci/run` on a clean clone of comm
 `CI=true` and an empty HOME, on two cores of this machine (`taskset -c 0,1`). It was green, and
 every configuration ended in SIGNOFF PASS. `signoff/pending` holds the two parts of the
 specification that are not built yet, the self-test at both margins and the fuse programming
-path, and two runs that the datasheet's read timing still lacks on transistors: a calibration read
-through the sequencer, and a decision near the threshold held to the clock's high phase.
+path. It also lists what has no run through the sequencer on transistors yet: the margin reads, the
+calibration read, the trim procedure, and a decision near the threshold held to the clock's high
+phase. Only the normal read runs there.
 
 | row | limit | figure | where |
 |---|---|---|---|

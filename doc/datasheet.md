@@ -51,10 +51,9 @@ power-down is given below.
 | capacitance on a fuse pin | | 0.2 | | pF |
 | calibration resistor on `cal` (trim only) | | 2932 | | Ohm |
 
-The comparator decides in the clock's high phase and `com` is discharged in its low phase, so
-each phase has a least time. The figures are those of every transistor run of the read, 10 MHz
-at 50% duty with 1 ns edges at the clock's source. A 10 MHz clock must therefore keep 50% duty,
-and a shorter phase has not been run.
+The two phase times are those of every transistor run of the read, 10 MHz at 50% duty with 1 ns
+edges at the clock's source. A 10 MHz clock must therefore keep 50% duty, and a shorter phase has
+not been run.
 
 ## Read sequence
 
@@ -174,10 +173,11 @@ comparator at each of the first three corners and six at fs_hot, each trimmed at
 with its code held. Wider crossings of the ranges are recorded in the project's note Crossings of
 the corners. The trim bench's own figures are good to about half a percent (record Trim bench
 cost, Old and new thresholds).
-The trim bench decides each read from a settled state, with `discharge` held low and the whole
-strobe cycle for the decision. No run yet takes a calibration read through the sequencer on
-transistors, and none holds a decision near the threshold to the clock's high phase. Both stand
-open in `signoff/pending`.
+The trim bench decides each read from a settled state, with static selects, `discharge` held low
+and the whole strobe cycle for the decision. Only the normal read runs through the sequencer on
+transistors. The margin reads, the calibration read, the trim procedure and a decision near the
+threshold held to the clock's high phase have no such run yet, and each stands open in
+`signoff/pending`.
 
 ### Threshold
 
