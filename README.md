@@ -154,7 +154,7 @@ the trim bench's cost and its old-against-new comparison (record Trim bench cost
 ## CI cost
 
 CI must finish within 120 minutes on a machine that may have only two cores, so its CPU time is
-held to 5,400 s. The table gives, for each bench, the CPU time (user and system) of one run alone
+held to 5,000 s. The table gives, for each bench, the CPU time (user and system) of one run alone
 at its slowest corner, times its runs in CI. Each bench figure is one `signoff sim
 signoff/noofuse.toml BENCH --corner C -j 1`, which includes signoff's own extraction of the drawn
 cells (the four blocks, the core and the kit buffer). The trim bench's figure is the difference
@@ -186,11 +186,13 @@ CPU at other hours on this shared host.
 | layout (`make layout`) | 6.9 s | | 1 | 7 s |
 | total | | | | 4,331 s |
 
-Run ci-adbe438, the whole of `.ci/run` on a clean clone under `taskset -c 0,1`, took 45.0 minutes
-(2,702 s) and 5,174 s of CPU (5,003 s user, 171 s system), package installation included, within
-CI's 120 minutes. That is more than the table's total and close to the 5,400 s that the table is
-held to. The table's figures were each measured alone, and on this shared host the same run took
-up to 30% more or less CPU at other hours. An earlier run of the same CI at 1cf6f0c, which failed
+Run ci-9be83b1, the whole of `.ci/run` on a clean clone of commit 9be83b1 with `CI=true` and an
+empty HOME under `taskset -c 0,1`, took 37.1 minutes (2,229 s) and 4,241 s of CPU (4,080 s user,
+162 s system), package installation included. It was green, and every row figure was the same as
+in run ci-adbe438. Run ci-adbe438 itself, at a commit whose benches are the same, took 45.0
+minutes and 5,174 s of CPU, more than the 5,000 s. The table's figures were each measured alone,
+and on this shared host the same run took up to 30% more or less CPU at other hours, so a two-core
+run can still pass 5,000 s at a busy hour. An earlier run of the same CI at 1cf6f0c, which failed
 on two trim runs (design failure note on the trim latch and gmin stepping), took 4,385 s of CPU
 and 38.6 minutes. Before the trim bench's rework the same CI took 95 minutes on two cores
 (11,200 s of CPU), most of it the trim bench at about 70 s a run. What changed in the trim bench,
